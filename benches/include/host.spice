@@ -1,0 +1,61 @@
+* Host, supplies, reference current and sensor pair around sabel_cdc
+
+* Supplies; vref feeds the reference current so that its power is counted
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vref vref 0 {vdd}
+vhost host 0 {vddd}
+
+* Host drivers: 200 ohm sources with 2 ns edges into kit inverters.
+* clk falls on whole microseconds and rises half way; en, cal and rst_n move on falling edges.
+vclk clk_src 0 pulse(0 {vddd} 0 2n 2n 498n 1u)
+rclk clk_src clk_in 200
+xclk clk clk_in host 0 sg13g2_inv_1
+ven en_src 0 pwl(0 {vddd} {t_en} {vddd} {t_en+2n} 0 {t_off} 0 {t_off+2n} {vddd})
+ren en_src en_in 200
+xen en en_in host 0 sg13g2_inv_1
+vcal cal_src 0 pwl(0 {vddd} {t_cal} {vddd} {t_cal+2n} 0)
+rcal cal_src cal_in 200
+xcal cal cal_in host 0 sg13g2_inv_1
+vrst rst_src 0 pwl(0 {vddd} 1u {vddd} 1.002u 0)
+rrst rst_src rst_in 200
+xrst rst_n rst_in host 0 sg13g2_inv_1
+
+* Reference current, following en with 0.2 us edges
+iref vref ibias pwl(0 0 {t_en} 0 {t_en+0.2u} 1u {t_off} 1u {t_off+0.2u} 0)
+
+* Sensor pair: CS = 3 pF + delta/2, CR = 3 pF - delta/2, delta = offset + cdiff
+rs exc_s plate_s 200
+rr exc_r plate_r 200
+cs plate_s sense {3p + (offset + cdiff)/2}
+cr plate_r sense {3p - (offset + cdiff)/2}
+cps plate_s 0 0.2p
+cpr plate_r 0 0.2p
+csense sense 0 0.5p
+
+* Converter, with the host's input loads on its outputs
+xdut vdda 0 vddd 0 rst_n clk en cal ibias exc_s exc_r sense dout busy
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 sabel_cdc
+cdout dout 0 5f
+cbusy busy 0 5f
+ctrim6 trim6 0 5f
+ctrim5 trim5 0 5f
+ctrim4 trim4 0 5f
+ctrim3 trim3 0 5f
+ctrim2 trim2 0 5f
+ctrim1 trim1 0 5f
+ctrim0 trim0 0 5f
+
+* Replicas of CQ, CI, the DAC unit and the half unit, charged by a 2 us ramp
+vrcq rcq 0 pwl(0 0 2u {vdd})
+xrcq rcq 0 cap_cmim w=4.51u l=4.51u m=16
+vrci rci 0 pwl(0 0 2u {vdd})
+xrci rci 0 cap_cmim w=28.82u l=28.82u m=4
+vrcu rcu 0 pwl(0 0 2u {vdd})
+xrcu rcu 0 cap_cmim w=4.51u l=4.51u m=1
+vrch rch 0 pwl(0 0 2u {vdd})
+xrch rch 0 cap_cmim w=3.175u l=3.175u m=1
+
+* Bench parameters as node voltages, for the .control section
+vpar_cdiff par_cdiff 0 {cdiff*1e12}
+vpar_ten par_ten 0 {t_en*1e6}

@@ -1,0 +1,18 @@
+Sabel power-down bench
+* 10 us of conversion, then en low with the clock running; the mean analog supply current plus the
+* reference current from 10 to 20 us after en falls
+
+.param cdiff=0.25p offset=0
+.param t_en=5u t_off=15u t_cal=1
+.include $ROOT/spice/sabel_cdc.spice
+.include $ROOT/benches/include/host.spice
+
+.control
+save v(vdda) v(en) i(vdda) i(vref)
+tran 1n 36u 0 50n
+meas tran i_a avg i(vdda) from=25u to=35u
+meas tran i_r avg i(vref) from=25u to=35u
+let idd_na = -(i_a + i_r)*1e9
+print idd_na
+.endc
+.end

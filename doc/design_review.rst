@@ -1,0 +1,126 @@
+Design review of the Sabel plan
+===============================
+
+The plan was reviewed before any circuit was drawn. Each case below was worked through the plan by
+hand or with short Python models of the ideal loop; none was found by simulation. The fix is now part of
+the plan and of the circuits, and the last column names the test or run that covers it. Where that test
+is not built yet, the column says so, and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``en`` was the logic's only reset, so every power-down lost the trim. Calibrated at +1.5 pF
+       (trim 48), off for 20 us and woken with cdiff +0.25 pF, the loop sees 1.75 pF against 0.5 pF
+       and reads all ones until a new search ends.
+     - blocks wake-up in use
+     - ``rst_n`` alone clears the trim; ``en`` low holds the sequencer, ``busy`` and ``dout``; a
+       ``cal`` made while ``en`` is low is kept.
+     - Icarus testbench (tests/ctrl): trim kept across ``en`` low, cleared by ``rst_n`` only, a
+       request made asleep runs after wake-up. The recorded transistor run (calibrate, 20 us off,
+       convert) comes later and is listed in ``signoff/pending``.
+   * - 2
+     - A search started together with ``en`` ran its first step while vcom settled, putting 77 fF
+       (typical) to 270 fF (slow) of false charge into CI, so +50 fF ended at trim -1.
+     - blocks calibration of small offsets
+     - The search starts no earlier than the fourth cycle after ``en``; ``busy`` rises with the
+       request.
+     - Icarus testbench (wake delay); calibration bench raises ``cal`` with ``en``. The recorded
+       slow-corner run at +50 fF comes later (``signoff/pending``).
+   * - 3
+     - CQ was steered by the comparator's bit directly, which changes at the strobe while p2 is still
+       closed, so a bit change flipped CQ's plate into a live integrator.
+     - costs margin of the conversion row
+     - The front end takes the bit through a latch open in phase 1 only.
+     - Conversion rows; the conversion bench prints ``cq_move_mv``, CQ's plate movement between the
+       strobe and p2 opening, which must be zero.
+   * - 4
+     - Comparator kickback reached the integrator 5 ns before p2 opened, about 0.33 % of full scale
+       that the error budget left out.
+     - costs margin
+     - A sampling switch opens before the strobe; the comparator's reference is its own filtered
+       vcom tap; kickback is a budget line.
+     - The conversion bench prints ``strobe_step_mv``, the integrator's step at the strobe.
+   * - 5
+     - Power-down relied on ``ibias`` falling to zero; the mirror gate then discharged only through
+       its diode, about 130 nA averaged in the window.
+     - costs margin of the power-down row
+     - Switches on ``en`` pull every bias gate to its off rail.
+     - powerdown_current row (power_down bench converts, drops ``en``, averages 10 to 20 us later);
+       the planted fault ``vcom_header_polarity``.
+   * - 6
+     - Phase delays built from kit delay cells leaked about 270 nA at the fast corner.
+     - puts the power-down row at risk
+     - RC delays (rppd into a small cap_cmim, one inverter each).
+     - powerdown_current row.
+   * - 7
+     - The CI budget had no basis; the estimate was 26 to 78 minutes.
+     - blocks the CI aim
+     - Time one converter cycle first; the calibration bench reads the residual from the integrator
+       within the search; RC delays cut the device count.
+     - CPU times in doc/design_notes.md.
+   * - 8
+     - The gain row's fixed window of vcom +/- 0.3 V did not match the real swing at either extreme
+       corner.
+     - costs margin of the gain row
+     - CI of 5 pF; the window is the corner's own swing, 1.95*CQ*VDDA/CI plus 20 mV.
+     - ota_gain bench computes its window from VDDA and replicas of CQ and CI.
+   * - 9
+     - The MIM's low corner shrinks full scale to +/- 0.45 pF and the DAC to -1.80 to +1.77 pF, below
+       the specified range, and no row reached the case.
+     - blocks the specified range at the low-capacitance corner
+     - The datasheet states the ranges per corner; a wide-range mode comes after the specification
+       is built.
+     - The project's own row ``sabel:range:low_capacitance_corner`` in ``signoff/pending``; the
+       model bench's full-range figure comes with the model (pending).
+   * - 10
+     - Finite gain makes the integrator leak by Cp/(A*CI) a cycle, left out of the resolution budget.
+     - costs margin of the resolution rows
+     - Resolution is the deviation from the best-fit line; gain of 66 dB at the worst corner.
+     - ota_gain row now; the model bench with the fitted leakage comes later (pending).
+   * - 11
+     - The calibration budget left out the OTA's offset, which the comparator sees after the reset.
+     - cosmetic
+     - Budget line corrected to 12 fF with CI of 5 pF.
+     - calibration_mismatch row.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - ``en`` falling during a search froze the sequencer; on wake-up it resumed at the decision with
+       almost nothing integrated. From +1.5 pF (48 units), losing the +32 trial leaves at most +31
+       units, so 0.53 pF remains and ``dout`` sticks at 1.
+     - wrong trim kept in use
+     - A search interrupted by ``en`` is discarded; the request stays pending and all seven steps run
+       again from the fourth cycle after wake-up. ``trim`` keeps the code it had before.
+     - Icarus testbench: ``en`` falls at eight points of a search (first step, step 2's last
+       integration cycle and decision, the last step, and others) and the rerun ends on the right
+       code.
+   * - 13
+     - A correct search leaves up to half a unit, and more with offsets, so at the edge of the range
+       the loop sees more than CQ: with 48.5 units of offset, +15.6 fF remains and inputs from
+       +0.484 to +0.5 pF read all ones.
+     - blocks the full range with a trimmed offset
+     - A wide-range CQ, sized for +/- 0.5 pF plus 40 fF at the low-capacitance corner, with the
+       integrator swing to match. Not built yet.
+     - The project's row ``sabel:range:trimmed_full_scale`` in ``signoff/pending``, to sweep
+       +/- 0.5 pF with that residual of both signs.

@@ -1,0 +1,1 @@
+"""Measurements and host decoder of the Sabel converter."""

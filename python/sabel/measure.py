@@ -1,0 +1,173 @@
+"""Conversion and calibration figures from the converter's waveforms."""
+
+import numpy as np
+
+from .waves import WaveformError, falling_edges, logic_levels, rising_edges, sample_bits
+
+WINDOW = 128
+CONVERSION_LIMIT_PCT = 1.5
+SETTLE_US = 3.0
+SAMPLE_BEFORE_EDGE = 5e-9
+
+
+def ideal_density(cdiff, cq):
+    """Ones density of the ideal loop for an input cdiff against CQ (same units)."""
+    if not cq > 0:
+        raise ValueError(f"CQ must be positive, got {cq}")
+    return (1 + cdiff / cq) / 2
+
+
+def window_error_pct(bits, ideal):
+    """Error of the ones density of bits against ideal, in % of full scale."""
+    return 100 * abs(float(np.mean(bits)) - ideal)
+
+
+def _check_bits(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.isin(bits, (0, 1)).all():
+        raise WaveformError("bits must be a flat sequence of 0 and 1")
+    return bits.astype(int)
+
+
+def conversion_error_pct(bits, edge_times, t_en, ideal):
+    """Error of the 128 bits whose edges come at or after t_en + 3 us (times in s)."""
+    bits = _check_bits(bits)
+    edge_times = np.asarray(edge_times, dtype=float)
+    first = int(np.searchsorted(edge_times, t_en + SETTLE_US * 1e-6 - 1e-12))
+    if len(bits) - first < WINDOW:
+        raise WaveformError(
+            f"only {max(len(bits) - first, 0)} bits from {t_en * 1e6 + SETTLE_US:.3f} us on, "
+            f"{WINDOW} needed")
+    return window_error_pct(bits[first:first + WINDOW], ideal)
+
+
+def wake_up_us(bits, edge_times, t_en, ideal, limit_pct=CONVERSION_LIMIT_PCT):
+    """Time from t_en to the first bit from which every later full window meets limit_pct.
+
+    Bits are those taken after t_en. Raises WaveformError when no window fits or when
+    even the last window misses the limit.
+    """
+    bits = _check_bits(bits)
+    edge_times = np.asarray(edge_times, dtype=float)
+    if len(bits) != len(edge_times):
+        raise WaveformError("bits and edge times differ in length")
+    first = int(np.searchsorted(edge_times, t_en, side="right"))
+    bits = bits[first:]
+    edge_times = edge_times[first:]
+    starts = len(bits) - WINDOW + 1
+    if starts < 1:
+        raise WaveformError(f"only {len(bits)} bits after enable, a {WINDOW}-bit window needs more")
+    sums = np.convolve(bits, np.ones(WINDOW, dtype=int), mode="valid")
+    errors = 100 * np.abs(sums / WINDOW - ideal)
+    failing = np.nonzero(errors > limit_pct)[0]
+    if len(failing) == 0:
+        return (edge_times[0] - t_en) * 1e6
+    settled = failing[-1] + 1
+    if settled >= starts:
+        raise WaveformError(
+            f"the last {WINDOW}-bit window still misses {limit_pct} % "
+            f"({errors[-1]:.3f} %), so the conversion never settles in the record")
+    return (edge_times[settled] - t_en) * 1e6
+
+
+def conversion_figures(time, clk, dout, supply, t_en, cdiff, cq):
+    """Yields ("error_pct", value) and then ("wake_us", value) for a conversion record.
+
+    Times are in s, and cdiff and cq in the same unit. Each figure comes as soon as it
+    is known, so the error survives a wake-up that never settles.
+    """
+    bits, edges = sample_bits(time, clk, dout, supply, start=t_en)
+    ideal = ideal_density(cdiff, cq)
+    yield "error_pct", conversion_error_pct(bits, edges, t_en, ideal)
+    yield "wake_us", wake_up_us(bits, edges, t_en, ideal)
+
+
+def calibration_residual_ff(time, clk, busy, out, code0, ci, chalf, cunit, vdda):
+    """Magnitude of the offset left after trim, in fF.
+
+    ci, chalf and cunit are in F, vdda in V. The last search step is the eight cycles
+    that end at the rising clk edge where busy falls. The integrator output is taken 5 ns
+    before the edges that end that step's cycles 1 and 7.
+    """
+    if not (ci > 0 and chalf > 0 and cunit > 0 and vdda > 0):
+        raise WaveformError("CI, Chalf, Cunit and VDDA must all be positive")
+    time = np.asarray(time, dtype=float)
+    threshold = vdda / 2
+    falls = falling_edges(time, busy, threshold, 0.1 * vdda)
+    if len(falls) == 0:
+        raise WaveformError("busy never falls, so no search ended in the record")
+    busy_fall = falls[-1]
+
+    edges = rising_edges(time, clk, threshold, 0.1 * vdda)
+    ending = edges[edges <= busy_fall]
+    if len(ending) == 0:
+        raise WaveformError("no rising clk edge before busy falls")
+    end_edge = ending[-1]
+    if busy_fall - end_edge > 100e-9:
+        raise WaveformError(
+            f"busy falls {(busy_fall - end_edge) * 1e9:.1f} ns after the last clk edge, "
+            "not just after it")
+    if len(ending) < 8:
+        raise WaveformError("fewer than eight clk edges before busy falls")
+    period = np.median(np.diff(edges))
+    cycle1_end = ending[-8]
+    cycle7_end = ending[-2]
+    if time[0] > cycle1_end - SAMPLE_BEFORE_EDGE:
+        raise WaveformError("the record starts after the last search step")
+
+    later = edges[edges > busy_fall]
+    if len(later) == 0 or time[-1] < busy_fall + period / 2:
+        raise WaveformError("the record ends before the kept code can be read")
+    last_bit = int(logic_levels(time, code0, [busy_fall + period / 2], vdda)[0])
+
+    before = np.interp([cycle1_end - SAMPLE_BEFORE_EDGE, cycle7_end - SAMPLE_BEFORE_EDGE],
+                       time, out)
+    swing = before[1] - before[0]
+    residual = swing * ci / (6 * vdda)
+    left = residual - chalf if last_bit else residual - chalf + cunit
+    return abs(left) * 1e15
+
+
+def _strobe_edges(time, strobe, vdda, start):
+    edges = rising_edges(time, strobe, vdda / 2, 0.1 * vdda, start)
+    if len(edges) == 0:
+        raise WaveformError("no rising strobe edge in the record")
+    return edges
+
+
+def plate_move_mv(time, strobe, p2, plate, vdda, start):
+    """Largest movement of CQ's plate between each strobe and the opening of p2, in mV.
+
+    The plate must be still there: a movement puts CQ's charge into a live integrator.
+    """
+    time = np.asarray(time, dtype=float)
+    strobes = _strobe_edges(time, strobe, vdda, start)
+    opens = falling_edges(time, p2, vdda / 2, 0.1 * vdda, start)
+    moves = []
+    for moment in strobes:
+        later = opens[opens > moment]
+        if len(later) == 0:
+            continue
+        if later[0] - moment > 0.25e-6:
+            raise WaveformError(
+                f"p2 opens {(later[0] - moment) * 1e9:.1f} ns after the strobe at "
+                f"{moment * 1e6:.4f} us, not within the same phase")
+        moves.append(np.interp(later[0], time, plate) - np.interp(moment, time, plate))
+    if not moves:
+        raise WaveformError("no strobe is followed by p2 opening in the record")
+    return float(np.max(np.abs(moves))) * 1e3
+
+
+def strobe_step_mv(time, strobe, out, vdda, start, before=1e-9, after=4e-9):
+    """Largest step of the integrator output across a strobe, in mV.
+
+    out is read `before` the strobe's rising edge and `after` it, which is still ahead of
+    p2 opening, so the step is the comparator's kickback through its sampling switch.
+    """
+    time = np.asarray(time, dtype=float)
+    strobes = _strobe_edges(time, strobe, vdda, start)
+    strobes = strobes[strobes + after <= time[-1]]
+    if len(strobes) == 0:
+        raise WaveformError("the record ends before a strobe's step can be read")
+    steps = np.interp(strobes + after, time, out) - np.interp(strobes - before, time, out)
+    return float(np.max(np.abs(steps))) * 1e3

@@ -1,0 +1,111 @@
+`timescale 1ns / 1ps
+
+// Calibration sequencer of the converter. A rising edge of cal starts a seven-step
+// successive-approximation search of the DAC code, one step in eight cycles: the
+// integrator is reset in the first, integrates the residual in the next six, and the
+// comparator's decision, registered as dout, keeps or clears the trial bit at the end of
+// the eighth. The result stays in trim until rst_n. While en is low the sequencer waits
+// with the integrator held in reset, and a search that en interrupts runs again from its
+// first step once the circuit has been awake for three cycles.
+
+module sabel_ctrl (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       cal,
+    input  logic       rst_n,
+    input  logic       comp_bit,
+    output logic       dout,
+    output logic       busy,
+    output logic [6:0] trim,
+    output logic [6:0] code,
+    output logic       half,
+    output logic       int_rst,
+    output logic       cq_en
+);
+
+  localparam logic [6:0] MIDDLE = 7'b100_0000;
+
+  logic [1:0] awake_cycles;
+  logic       cal_last;
+  logic       searching;
+  logic [2:0] step;
+  logic [2:0] cycle;
+  logic [6:0] trial;
+  logic       settling;
+
+  // Search control
+  logic       request, awake, start, decide;
+  logic [6:0] probe, kept;
+
+  assign request = cal && !cal_last && !busy;
+  assign awake = awake_cycles == 2'd3;
+  assign start = en && awake && !searching && (busy || request);
+  assign decide = searching && cycle == 3'd7;
+  assign probe = MIDDLE >> step;
+  assign kept = dout ? trial : trial & ~probe;
+
+  // Sequencer
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      awake_cycles <= 2'd0;
+      cal_last <= 1'b0;
+      busy <= 1'b0;
+      searching <= 1'b0;
+      step <= 3'd0;
+      cycle <= 3'd0;
+      trial <= 7'd0;
+      trim <= 7'd0;
+      settling <= 1'b0;
+    end else begin
+      cal_last <= cal;
+      if (request)
+        busy <= 1'b1;
+
+      // A search cut short by en is dropped, so the next one starts from the top.
+      if (!en) begin
+        awake_cycles <= 2'd0;
+        searching <= 1'b0;
+        settling <= 1'b0;
+      end else begin
+        if (!awake)
+          awake_cycles <= awake_cycles + 2'd1;
+        settling <= 1'b0;
+
+        if (start) begin
+          searching <= 1'b1;
+          step <= 3'd0;
+          cycle <= 3'd0;
+          trial <= MIDDLE;
+        end else if (searching) begin
+          cycle <= cycle + 3'd1;
+          if (decide) begin
+            if (step == 3'd6) begin
+              searching <= 1'b0;
+              busy <= 1'b0;
+              trim <= {~kept[6], kept[5:0]};
+              settling <= 1'b1;
+            end else begin
+              step <= step + 3'd1;
+              trial <= kept | (probe >> 1);
+            end
+          end
+        end
+      end
+    end
+  end
+
+  // Bit register
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      dout <= 1'b0;
+    else if (en)
+      dout <= comp_bit;
+  end
+
+  // Outputs
+  assign code = searching ? {~trial[6], trial[5:0]} : trim;
+  assign half = searching;
+  assign cq_en = !searching;
+  assign int_rst = !rst_n || !en || awake_cycles < 2'd2 || (searching && cycle == 3'd0) || settling;
+
+endmodule

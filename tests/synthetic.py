@@ -1,0 +1,218 @@
+"""Synthetic converter waveforms with known answers for the measurement tests.
+
+Run as a script to write the post-processing cases in tests/cases.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+PERIOD = 1e-6
+FIRST_RISE = 0.5e-6
+RAMP = 2e-9
+SUPPLY = 1.2
+
+
+def piecewise(levels, times, ramp=RAMP):
+    """Corner points of a signal that moves to levels[i] over ramp from times[i] on."""
+    points_t = [0.0]
+    points_v = [levels[0]]
+    for level, moment in zip(levels[1:], times[1:]):
+        if level == points_v[-1]:
+            continue
+        points_t += [moment, moment + ramp]
+        points_v += [points_v[-1], level]
+    return np.array(points_t), np.array(points_v)
+
+
+def on_grid(grid, signal):
+    return np.interp(grid, *signal)
+
+
+def rise_time(edge):
+    """Start of the ramp of rising clock edge number edge (0-based)."""
+    return FIRST_RISE + edge * PERIOD
+
+
+def clock(cycles, supply=SUPPLY):
+    """Clock that rises at 0.5 us + k us; it crosses supply/2 one ns later."""
+    times = [0.0]
+    levels = [0.0]
+    for edge in range(cycles):
+        times += [rise_time(edge), rise_time(edge) + PERIOD / 2]
+        levels += [supply, 0.0]
+    return piecewise(levels, times)
+
+
+def merge(end, *signals):
+    """Signals on one time grid made of all their corner points, up to end."""
+    grid = np.unique(np.concatenate([signal[0] for signal in signals] + [[end]]))
+    grid = grid[grid <= end]
+    return grid, [on_grid(grid, signal) for signal in signals]
+
+
+def conversion_record(bits, supply=SUPPLY):
+    """time, clk and dout for a host that reads bits[k] at rising edge k.
+
+    dout changes 3 ns after the falling edge that precedes its rising edge.
+    """
+    cycles = len(bits)
+    times = [0.0] + [rise_time(edge) - PERIOD / 2 + 3e-9 for edge in range(cycles)]
+    levels = [0.0] + [supply * bit for bit in bits]
+    dout = piecewise(levels, times)
+    time, (clk, dout) = merge(rise_time(cycles) - 0.2e-6, clock(cycles, supply), dout)
+    return time, clk, dout
+
+
+def calibration_record(residual_f, kept, ci=5e-12, vdda=SUPPLY, end_edge=60, after=4):
+    """time, clk, busy, out and code0 around a search that ends at rising edge end_edge.
+
+    In the last step the integrator is reset in cycle 1 and moves by
+    residual_f * vdda / ci in the phase 2 of each later cycle. busy falls 2 ns after
+    edge end_edge, where code0 takes the kept bit.
+    """
+    cycles = end_edge + after
+    first = end_edge - 8
+    vcom = vdda / 2
+    step = residual_f * vdda / ci
+
+    out_t = [0.0]
+    out_v = [vcom + 0.05]
+    for edge in range(cycles):
+        fall = rise_time(edge) + PERIOD / 2
+        if edge < first:
+            level = vcom + 0.05 * (-1) ** edge
+        elif edge == first:
+            level = vcom
+        else:
+            level = out_v[-1] + step
+        out_t.append(fall + 20e-9)
+        out_v.append(level)
+    out = piecewise(out_v, out_t, ramp=100e-9)
+
+    busy = piecewise([vdda, 0.0], [0.0, rise_time(end_edge) + 2e-9])
+    code0 = piecewise([0.0, vdda * kept], [0.0, rise_time(end_edge) + 2e-9])
+    time, (clk, busy, out, code0) = merge(rise_time(cycles) - 0.2e-6, clock(cycles, vdda),
+                                          busy, out, code0)
+    return time, clk, busy, out, code0
+
+
+def detail_record(cycles, moves, kicks, supply=SUPPLY):
+    """time, strobe, p2, qplate and out around each rising clock edge.
+
+    The strobe rises 5 ns after each clk edge and falls at the falling edge; p2 opens
+    15 ns after the clk edge and closes 10 ns after the falling edge. In cycle k, CQ's
+    plate moves by moves[k] V 8 ns after the clk edge (between the strobe and p2
+    opening) and comes back 100 ns later; out steps by kicks[k] V 1 ns after the strobe.
+    """
+    strobe_t, strobe_v = [0.0], [0.0]
+    p2_t, p2_v = [0.0], [supply]
+    plate_t, plate_v = [0.0], [0.0]
+    out_t, out_v = [0.0], [supply / 2]
+    for edge in range(cycles):
+        rise = rise_time(edge)
+        strobe_t += [rise + 5e-9, rise + PERIOD / 2]
+        strobe_v += [supply, 0.0]
+        p2_t += [rise + 15e-9, rise + PERIOD / 2 + 10e-9]
+        p2_v += [0.0, supply]
+        plate_t += [rise + 8e-9, rise + 108e-9]
+        plate_v += [moves[edge], 0.0]
+        out_t += [rise + 6e-9, rise + 300e-9]
+        out_v += [supply / 2 + kicks[edge], supply / 2]
+    end = rise_time(cycles) - 0.2e-6
+    signals = [piecewise(strobe_v, strobe_t, 0.5e-9), piecewise(p2_v, p2_t, 0.5e-9),
+               piecewise(plate_v, plate_t, 0.5e-9), piecewise(out_v, out_t, 0.5e-9)]
+    time, (strobe, p2, plate, out) = merge(end, *signals)
+    return time, strobe, p2, plate, out
+
+
+def delta_sigma_bits(ratio, count, start=0.0):
+    """First-order delta-sigma bitstream for input ratio = cdiff/CQ in (-1, 1)."""
+    state = start
+    bits = []
+    for _ in range(count):
+        bit = 1 if state > 0 else 0
+        state += ratio - (2 * bit - 1)
+        bits.append(bit)
+    return np.array(bits)
+
+
+def repeating_bit(index):
+    """35 ones in every 64 bits, spread evenly."""
+    return 1 if (index * 70) % 128 < 70 else 0
+
+
+def write_wrdata(path, names, columns):
+    """A file laid out as ngspice's wrdata writes it with wr_singlescale and wr_vecnames."""
+    lines = ["".join(f" {name:<15}" for name in names)]
+    for row in zip(*columns):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_cases(folder):
+    """Cases of sabel.post: see tests/cases/README.md for what each holds."""
+    folder = Path(folder)
+
+    # Conversion: enable at 5 us, 150 cycles, edges at 0.501 us + k us. From edge 8 on
+    # the bits repeat 35 ones in 64, so every 128-bit window there holds 70 ones against
+    # an ideal 0.55 (cdiff 0.05 pF, CQ 0.5 pF), 0.3125 % of full scale. Edges 5 to 7 are
+    # zeros, which puts the window from edge 5 at 68 ones (1.875 %) and those from 6 and 7
+    # at 69 (1.09 %), so wake_us is 6.501 - 5 = 1.501 us.
+    bits = [1 if k < 5 else 0 if k < 8 else repeating_bit(k - 8) for k in range(150)]
+    time, clk, dout = conversion_record(bits)
+    # CQ's plate moves 4 mV in cycle 140 and -2 mV in cycle 141, and out steps 1.5 mV at
+    # the strobe of cycle 100, so cq_move_mv is 4 and strobe_step_mv 1.5
+    moves = [0.0] * 150
+    moves[140], moves[141] = 0.004, -0.002
+    kicks = [0.0] * 150
+    kicks[100] = 0.0015
+    detail = detail_record(150, moves, kicks)
+    grid = np.unique(np.concatenate([time, detail[0]]))
+    grid = grid[grid <= time[-1]]
+    columns = [np.interp(grid, time, clk), np.interp(grid, time, dout)]
+    columns += [np.interp(grid, detail[0], signal) for signal in detail[1:]]
+    case = folder / "post_conversion"
+    case.mkdir(parents=True, exist_ok=True)
+    write_wrdata(case / "waves.txt",
+                 ["time", "v(clk)", "v(dout)", "v(xdut.strobe)", "v(xdut.p2)",
+                  "v(xdut.xfe.qplate)", "v(xdut.out)"], [grid] + columns)
+    (case / "run.log").write_text(
+        "Circuit: conversion\n"
+        "t_en_us = 5.000000e+00\n"
+        "cdiff_pf = 5.000000e-02\n"
+        "cq_pf = 5.000000e-01\n"
+        "vdda_v = 1.200000e+00\n")
+
+    # Calibration: residual of the last step +25 fF with the last bit kept, so
+    # 25 - 15.625 = 9.375 fF is left.
+    time, clk, busy, out, code0 = calibration_record(25e-15, 1)
+    case = folder / "post_calibration"
+    case.mkdir(parents=True, exist_ok=True)
+    write_wrdata(case / "waves.txt", ["time", "v(clk)", "v(busy)", "v(out)", "v(code0)"],
+                 [time, clk, busy, out, code0])
+    (case / "run.log").write_text(
+        "ci_pf = 5\n"
+        "vdda_v = 1.2\n"
+        "cu_ff = 31.25\n"
+        "chalf_ff = 15.625\n")
+
+    # Broken inputs: a record cut in the middle of a row, and a log with a garbled value
+    case = folder / "post_truncated"
+    case.mkdir(parents=True, exist_ok=True)
+    text = (folder / "post_conversion" / "waves.txt").read_text()
+    lines = text.splitlines()[:len(text.splitlines()) // 2]
+    lines[-1] = " ".join(lines[-1].split()[:2])
+    (case / "waves.txt").write_text("\n".join(lines) + "\n")
+    (case / "run.log").write_text((folder / "post_conversion" / "run.log").read_text())
+
+    case = folder / "post_garbled_log"
+    case.mkdir(parents=True, exist_ok=True)
+    (case / "waves.txt").write_text(text)
+    (case / "run.log").write_text(
+        (folder / "post_conversion" / "run.log").read_text().replace(
+            "cdiff_pf = 5.000000e-02", "cdiff_pf = 5.0e-02pF"))
+
+
+if __name__ == "__main__":
+    write_cases(Path(__file__).parent / "cases")

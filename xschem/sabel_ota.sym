@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -20 100 -20 100 160 -100 160 -100 -20 {}
+T {@symname} -90 -45 0 0 0.3 0.3 {}
+T {@name} 105 -45 0 0 0.25 0.25 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=sum dir=in}
+T {sum} -95 -6 0 0 0.15 0.15 {}
+L 4 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=out dir=out}
+T {out} -95 14 0 0 0.15 0.15 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=vcom dir=out}
+T {vcom} -95 34 0 0 0.15 0.15 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=vcom_cmp dir=out}
+T {vcom_cmp} -95 54 0 0 0.15 0.15 {}
+L 4 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=ibias dir=inout}
+T {ibias} -95 74 0 0 0.15 0.15 {}
+L 4 -120 100 -100 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=en dir=in}
+T {en} -95 94 0 0 0.15 0.15 {}
+L 4 -120 120 -100 120 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=vdda dir=inout}
+T {vdda} -95 114 0 0 0.15 0.15 {}
+L 4 -120 140 -100 140 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=vssa dir=inout}
+T {vssa} -95 134 0 0 0.15 0.15 {}

@@ -1,0 +1,82 @@
+# Sabel
+
+Sabel is a capacitance-to-digital converter IP for a wearable biosensing chip, on IHP SG13G2
+sg13_lv devices at 1.2 V (1.08 to 1.32 V, 0 to 70 C). It reads a thin-membrane sensor pair, a sense
+capacitor CS and a reference CR, and turns CS - CR into a bitstream with a first-order
+charge-balancing delta-sigma loop against an on-chip 0.5 pF MIM capacitor CQ. The density of ones is
+d = (1 + (CS - CR)/CQ)/2, so full scale is +/- 0.5 pF at typical. A 7-bit charge DAC, set by a
+successive-approximation search that runs on the same integrator and comparator, first cancels the
+sensor's zero-point offset from -2.0 to +1.97 pF in 31.25 fF steps. The host decodes the bitstream
+with a sinc2 filter over 256 cycles. The loop follows the converter of "A Delta-Sigma Interface
+Circuit for Capacitive Sensors With an Automatically Calibrated Zero Point" (section 2.3 of "A Study
+on Interface Circuits for CMOS-Integrable Bio-Chemical Sensors"), moved to 1.2 V and MIM capacitors.
+
+```
+ clk, en ──► sabel_phase ── p1 p2 p2d samp strobe (and complements) ──► fe, caldac, comp
+
+ exc_s ◄──┐                 sense               out
+ exc_r ◄──┼── sabel_fe ◄──────────► sabel_ota ─────► sabel_comp ──bit──┬──► sabel_fe (CQ steering, phase-1 latch)
+ sense ◄──┘   (CI, CQ)    ▲          (bias, vcom)     ▲ vcom_cmp       └──► sabel_ctrl
+                          │ sense        ▲ ibias                              │
+                    sabel_caldac ◄───────┼──── code[6:0], half ───────────────┤
+                                         │                                    │
+ cal, en, rst_n ──────────────────────────────────────────────────────────────► sabel_ctrl ──► dout, busy, trim[6:0]
+                                                  int_rst, cq_en ◄── sabel_ctrl
+```
+
+## Results
+
+RESULTS_TABLE
+
+## How it works
+
+Each clock cycle has two phases. In phase 1 (clk high) the OTA is in unity feedback, so the sensor's
+common electrode, which is also the summing node `sense`, sits at vcom plus the OTA's offset while
+the integration capacitor CI (5 pF) keeps its charge with one plate open. In phase 2 CI closes the
+loop and every driven plate steps: the excitation plate of CS falls from VDDA to 0, that of CR rises,
+and CQ steps like CR after a 1 and like CS after a 0. The integrator output moves by
+((CS - CR) -/+ CQ)*VDDA/CI, and the offset cancels because the summing node returns to the same
+voltage in both phases. The StrongARM comparator reads the integrator through its own sampling switch
+at the rising clock edge, while phase 2 is still held, and the front end takes its bit through a
+latch that is open in phase 1 only, so CQ never moves while CI is connected.
+
+A calibration starts when the host raises `cal`. No earlier than the fourth cycle after `en` rose,
+seven search steps of eight cycles each (reset, six cycles integrating CS - CR - DAC with CQ still,
+one decision) set the DAC code, with a half unit driven during the search so that the kept code
+rounds to the nearest unit. The code is kept through power-down and cleared only by `rst_n`.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdda, vssa | supply | analog supply, 1.08 to 1.32 V |
+| vddd, vssd | supply | logic supply, equal to vdda |
+| rst_n | in | power-on reset of the logic, low clears the trim |
+| clk | in | 1 MHz clock |
+| en | in | high to convert; low powers down and keeps the trim |
+| cal | in | a rising edge requests a calibration |
+| ibias | in | 1 uA reference current, sunk by the bias mirror |
+| exc_s, exc_r | out | excitation plates of CS and CR |
+| sense | inout | common electrode of the sensor pair |
+| dout | out | bitstream, 1 when CQ was subtracted; changes after the falling clock edge |
+| busy | out | high from a calibration request to the end of the search |
+| trim[6:0] | out | calibration code, two's complement, 31.25 fF per unit at typical |
+
+The blocks are xschem schematics in `xschem/` (sabel_fe, sabel_ota, sabel_comp, sabel_caldac,
+sabel_phase), the top level is `spice/sabel_cdc.spice`, and the calibration logic is
+`rtl/sabel_ctrl.sv`, which runs in ngspice through d_cosim on Icarus. The benches are plain ngspice
+decks in `benches/`, and `python/sabel/` holds the measurements and the host decoder. Design notes
+are in `doc/design_notes.md` and the review of the plan in `doc/design_review.rst`.
+
+## Setting up and running
+
+```
+bash .ci/run      # installs the Debian and Python packages, then runs make test
+make sim          # the whole converter at typical, then the host's reading of its bitstream
+```
+
+`make` netlists every cell and builds the logic for d_cosim; `make test` runs pytest and
+`signoff run` on every configuration in `signoff/`.
+
+Tools: xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys (read_slang), Python 3 with NumPy and
+pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
+last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in `signoff/pending`, which `make test` prints.

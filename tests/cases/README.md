@@ -1,0 +1,12 @@
+# Test cases
+
+Every file here is written by the project. The `post_*` folders come from `python3 tests/synthetic.py`, which builds piecewise-linear waveforms with answers that can be worked out by hand and writes them in the layout of ngspice's `wrdata` (with `wr_singlescale` and `wr_vecnames`). Each folder holds a `run.log` and a `waves.txt` as a signoff run folder would.
+
+| Case | Contents | Expected result |
+|---|---|---|
+| `post_conversion` | Enable at 5 us, 150 clock cycles with rising edges at 0.501 us + k us. From edge 8 on the bits repeat 35 ones in every 64, and edges 5 to 7 carry zeros. cdiff 0.05 pF, CQ 0.5 pF, so the ideal density is 0.55. The strobe rises 5 ns after each clk edge and p2 opens 15 ns after it. CQ's plate moves 4 mV in cycle 140 and -2 mV in cycle 141, between the strobe and p2 opening, and out steps 1.5 mV at the strobe of cycle 100. | `error_pct = 0.3125` (70 ones in the 128 bits from 8 us on). `wake_us = 1.501`, because the window from edge 5 holds 68 ones (1.875 %) and every later one at least 69 (1.09 %). `cq_move_mv = 4`, `strobe_step_mv = 1.5`. |
+| `post_calibration` | A search that ends at the rising edge at 60.5 us, where busy falls and code0 goes high. In the last step the integrator is reset in cycle 1 and then rises 6 mV in each phase 2 (CI 5 pF, VDDA 1.2 V), so the residual of the step is 25 fF. | `residual_ff = 9.375` (25 fF less the half unit of 15.625 fF, the last trial bit kept). |
+| `post_truncated` | The conversion record cut in the middle of a row. | Exit 1, a row with 2 values where the header names 7. |
+| `post_garbled_log` | The conversion record with `cdiff_pf = 5.0e-02pF` in the log. | Exit 1, cdiff_pf is not a number. |
+
+`ctrl_cosim.spice` runs `sabel_ctrl_cosim` alone at the typical corner for 73 us. The host signals and a fixed comparator pattern come through kit inverters from 200 Ohm sources. The pattern makes the search decide 1 0 1 1 0 0 1, so the trial codes of the seven steps are 0, 32, 16, 24, 28, 26 and 25, and the kept code is 25. After the search en is low from 66 us to 70 us. `tests/test_ctrl_cosim.py` runs it and checks the outputs at the kit inverters on the lines into the analog blocks and at the bridge for dout, busy and trim.
