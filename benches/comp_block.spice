@@ -1,13 +1,11 @@
 * sabel_comp block bench: offset, decision time, kickback, bit held through reset
 
-.param tedge=1n
-
 vsup vdda 0 {vdd}
 
 * comparator clocks, through a source impedance like the phase lines
-vsamp samp_s 0 pulse({vdd} 0 20n {tedge} {tedge} 50n 100n)
-vsampn sampn_s 0 pulse(0 {vdd} 20n {tedge} {tedge} 50n 100n)
-vstrobe strobe_s 0 pulse(0 {vdd} 22n {tedge} {tedge} 50n 100n)
+vsamp samp_s 0 pulse({vdd} 0 20n 1n 1n 50n 100n)
+vsampn sampn_s 0 pulse(0 {vdd} 20n 1n 1n 50n 100n)
+vstrobe strobe_s 0 pulse(0 {vdd} 22n 1n 1n 50n 100n)
 rsamp samp_s samp 300
 rsampn sampn_s samp_n 300
 rstrobe strobe_s strobe 300
@@ -38,6 +36,7 @@ op
 let vsup = v(vdda)
 set vsup = "$&vsup"
 set errors = 0
+set glitches = 0
 
 foreach frac 0.5 0.4 0.6
   let vcmx = $frac*$vsup
@@ -82,7 +81,7 @@ foreach frac 0.5 0.4 0.6
   let v90 = 0.9*$vsup
   let up = 0
   let down = 0
-  let glitches = 0
+  let glitches = $glitches
   let last = 0
   let k = 0
   while k < 60
@@ -227,7 +226,6 @@ foreach frac 0.5 0.4 0.6
     let kick_inp_strobe_uv = 1e6*kick_ps
     echo "offset_mv = $&offset_mv"
     echo "hysteresis_mv = $&hysteresis_mv"
-    echo "bit_glitches = $glitches"
     echo "decision_ns = $&decision"
     echo "bit_hold_mv = $&bit_hold_mv"
     echo "kick_inp_mv = $&kick_inp_mv"
@@ -246,6 +244,7 @@ foreach frac 0.5 0.4 0.6
 end
 
 echo "decision_errors = $errors"
+echo "bit_glitches = $glitches"
 .endc
 
 .end

@@ -3,9 +3,10 @@
 vsup vdda 0 {vdd}
 vlogic vddd 0 {vddd}
 
-* host clock and enable, each through a kit inverter on the logic supply; en changes with clk falling
+* host clock and enable, each through a kit inverter on the logic supply
+* en rises with the falling clk edge at 2.6 us, falls with the one at 5.6 us, and rises 5 ns early at 9.6 us
 vclk clk_s 0 pulse({vddd} 0 100n 2n 2n 498n 1u)
-ven en_s 0 pwl(0 {vddd} 2.6u {vddd} 2.602u 0 6.6u 0 6.602u {vddd})
+ven en_s 0 pwl(0 {vddd} 2.6u {vddd} 2.602u 0 5.6u 0 5.602u {vddd} 9.595u {vddd} 9.597u 0)
 rclk clk_s clk_i 200
 ren en_s en_i 200
 xclk clk clk_i vddd 0 sg13g2_inv_1
@@ -28,7 +29,8 @@ cstrobe strobe 0 30f
 
 .control
 set noaskquit
-tran 0.2n 9.7u 0 2n
+save clk p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n samp samp_n strobe vdda vsup#branch
+tran 0.2n 10.7u 0 2n
 let vtop = v(vdda)[0]
 let vh = vtop/2
 let v10 = 0.1*vtop
@@ -95,6 +97,11 @@ echo "nonoverlap_ns = $&nonoverlap"
 echo "settle_rise_ns = $&settle_rise"
 echo "settle_fall_ns = $&settle_fall"
 
+* supply power with the loads over two running cycles
+meas tran irun avg i(vsup) from=3.09u to=5.09u > /dev/null
+let power_active = -1e6*irun*vtop
+echo "power_active_uw = $&power_active"
+
 * 10 to 90 % edges over the same cycle
 let edge_phase = 0
 let edge_comp = 0
@@ -113,33 +120,40 @@ end
 echo "edge_phase_ns = $&edge_phase"
 echo "edge_comp_ns = $&edge_comp"
 
-* first phase after en rises with the falling clk edge at 2.6 us: one clean p2, no p1 or strobe
+* first phase after each en rise: one clean p2, no p1 or strobe before the next rising clk edge
 let first_errors = 0
-meas tran p1_max max v(p1) from=2.5u to=3.09u > /dev/null
-meas tran st_max max v(strobe) from=2.5u to=3.09u > /dev/null
-meas tran p2_min min v(p2) from=2.7u to=3.09u > /dev/null
-meas tran samp_min min v(samp) from=2.7u to=3.09u > /dev/null
-meas tran p1_min min v(p1) from=3.2u to=3.59u > /dev/null
-if p1_max > v10
-  let first_errors = first_errors + 1
-end
-if st_max > v10
-  let first_errors = first_errors + 1
-end
-if p2_min < v90
-  let first_errors = first_errors + 1
-end
-if samp_min < v90
-  let first_errors = first_errors + 1
-end
-if p1_min < v90
-  let first_errors = first_errors + 1
+foreach tenable 2.5u 9.5u
+  let w0 = $tenable
+  let w1 = $tenable + 590n
+  let w2 = $tenable + 200n
+  let w3 = $tenable + 700n
+  let w4 = $tenable + 1.09u
+  meas tran p1_max max v(p1) from=$&w0 to=$&w1 > /dev/null
+  meas tran st_max max v(strobe) from=$&w0 to=$&w1 > /dev/null
+  meas tran p2_min min v(p2) from=$&w2 to=$&w1 > /dev/null
+  meas tran samp_min min v(samp) from=$&w2 to=$&w1 > /dev/null
+  meas tran p1_min min v(p1) from=$&w3 to=$&w4 > /dev/null
+  if p1_max > v10
+    let first_errors = first_errors + 1
+  end
+  if st_max > v10
+    let first_errors = first_errors + 1
+  end
+  if p2_min < v90
+    let first_errors = first_errors + 1
+  end
+  if samp_min < v90
+    let first_errors = first_errors + 1
+  end
+  if p1_min < v90
+    let first_errors = first_errors + 1
+  end
 end
 echo "first_phase_errors = $&first_errors"
 
-* en low from 6.6 us with the clock running: every line static at its rail, supply current
-let tl0 = 7.65u
-let tl1 = 9.65u
+* en low from 5.6 us with the clock running: every line static at its rail, supply current
+let tl0 = 6.65u
+let tl1 = 8.65u
 let static_errors = 0
 foreach line p1 p1d p2 p2d samp strobe
   meas tran hi max v($line) from=$&tl0 to=$&tl1 > /dev/null

@@ -1,4 +1,4 @@
-* sabel_ctrl on Icarus through d_cosim, with kit buffers on its outputs
+* sabel_ctrl on Icarus through d_cosim, with kit inverters on the lines into the analog blocks
 
 .subckt sabel_ctrl_cosim clk en cal rst_n bit dout busy trim0 trim1 trim2 trim3 trim4 trim5
 + trim6 code0 code1 code2 code3 code4 code5 code6 half int_rst cq_en vddd vssd
