@@ -80,7 +80,7 @@ First review
      - blocks the specified range at the low-capacitance corner
      - The datasheet states the ranges per corner; a wide-range mode comes after the specification
        is built.
-     - The project's own row ``sabel:range:low_capacitance_corner`` in ``signoff/pending``; the
+     - The project's own row ``range_low_capacitance_corner`` in ``signoff/pending``; the
        model bench's full-range figure comes with the model (pending).
    * - 10
      - Finite gain makes the integrator leak by Cp/(A*CI) a cycle, left out of the resolution budget.
@@ -122,5 +122,5 @@ Second review
      - blocks the full range with a trimmed offset
      - A wide-range CQ, sized for +/- 0.5 pF plus 40 fF at the low-capacitance corner, with the
        integrator swing to match. Not built yet.
-     - The project's row ``sabel:range:trimmed_full_scale`` in ``signoff/pending``, to sweep
+     - The project's row ``range_trimmed_full_scale`` in ``signoff/pending``, to sweep
        +/- 0.5 pF with that residual of both signs.

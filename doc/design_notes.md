@@ -27,6 +27,26 @@ otherwise, and each names the bench that gave it.
 - **The stability bench had no operating point at the slow corner with the real comparator,**
   whose latch is bistable. That bench loads out with one 31 fF MIM unit in place of the comparator.
 
+### Comparator and phase generator
+
+- **The comparator's offset was 4.3 to 5.6 mV rms** (8 and 16 seeds) with a 10/0.5 input pair and a
+  2/0.13 nmos latch. Reading each device's threshold shift in the mismatch runs showed that the
+  nmos latch pair's mismatch reaches the input at about 0.3 times, and that the input pair was too
+  small. With a 20/0.5 pair, a 4/0.5 nmos latch and a 2/0.5 pmos latch the offset is 2.1 mV rms
+  over 8 samples (comp_block, typical, `--samples 8`).
+- **A 1 mV decision at a common mode of 0.4 of vdda took 5.1 to 5.8 ns at the slow corner** with the
+  larger latch, because of the pmos latch pair's load on the outputs. A weaker pmos pair and a
+  10 um tail bring it to 3.8 ns (comp_block, slow).
+- **The bit pulsed during near-zero decisions.** Both latch outputs dipped together and asserted set
+  and reset of the output latch at once. Set and reset are now each gated by the other side being
+  back high.
+- **A strobe fired when en rose 1 to 5 ns before the falling clock edge** (fast corner), because
+  clk AND en gave a short pulse that armed the self-holding strobe gate. The strobe gate now takes
+  the delayed en, as p1 does (phase_block, fast).
+- **Mismatch runs with `mm_ok=0` on single devices cannot be compared seed by seed,** because
+  disabling one device's mismatch changes the random sequence of the rest. Per-device parts were
+  read with `show` on the full run instead.
+
 ### Front end and benches
 
 - **The front-end bench stalled at the first phase change.** Its behavioural amplifier was an ideal
@@ -35,6 +55,10 @@ otherwise, and each names the bench that gave it.
 - **Every bench ran at 1200 time points per microsecond.** ngspice takes the output step as the
   largest time step unless told otherwise. Every transient now gives a maximum step of 50 ns, which
   cut the front-end bench from 1576 to about 260 points per microsecond.
+- **At the slow corner the whole converter had no operating point.** With en low every switch on
+  the summing node is open, so `sense` and CI's inner plate have no DC path, and gmin and source
+  stepping both failed (ss, 1.08 V, 0 C; typical and fast converged). The converter benches now give
+  ngspice 1 TOhm from every node to ground (`rshunt`), which leaks under 1 nA in all.
 - **The first conversion run stopped with "timestep too small" at 28.5 us** (typical, reltol 1e-3).
   The configuration now uses reltol 1e-4 with gear integration, as the kit needs.
 
@@ -50,3 +74,27 @@ otherwise, and each names the bench that gave it.
   edge with rst_n low. Every bench holds rst_n low across the first rising clock edge.
 - **wrdata repeated time stamps around XSPICE events** at its default precision. The benches set
   numdgt to 15 before writing waveforms.
+
+## CPU time
+
+Each figure is user time of one ngspice run on one thread, on this 8-core machine with other runs
+going at the same time, from the run named beside it. Schematic netlists, reltol 1e-4.
+
+| Bench | Simulated | CPU time |
+|---|---|---|
+| conversion (whole converter, typical, either input) | 137 us | about 38 min (36 min at 31 us short of the end, `signoff run`) |
+| conversion (fast) | 137 us | about 37 min |
+| calibration (whole converter, typical) | 68 us | about 17 min |
+| power_down (whole converter, fast) | 36 us | 4.0 min (`signoff sim ... power_down --corner fast`) |
+| ota_gain | DC and AC | 6 s |
+| ota_stability, phase 1 and phase 2 | AC | 5 s and 13 s |
+| ota_block | | 113 s |
+| comp_block | | 91 s |
+| phase_block | | 22 s |
+| fe_block | 6 us | about 7 s |
+
+The whole converter costs about 15 s of CPU time per simulated microsecond while converting, at
+about 300 transistors. The PSP models take about 10 us of CPU time per device and Newton iteration,
+and each cycle needs about 600 time points, most of them in the 30 ns after each clock edge. The
+co-simulated logic alone runs at 0.76 s per simulated microsecond, 90 % of it in the kit cells on
+its outputs. The whole CI run is given below.
