@@ -42,14 +42,17 @@ First review
      - costs margin of the conversion row
      - The front end takes the bit through a latch open in phase 1 only.
      - Conversion rows; the conversion bench prints ``cq_move_mv``, CQ's plate movement between the
-       strobe and p2 opening, which must be zero.
+       strobe and p2 opening. A steering move would be VDDA; the ``.ci/run`` of d99605f shows 0.93 to
+       0.98 mV of coupling onto the held plate at typical and fast.
    * - 4
      - Comparator kickback reached the integrator 5 ns before p2 opened, about 0.33 % of full scale
        that the error budget left out.
      - costs margin
      - A sampling switch opens before the strobe; the comparator's reference is its own filtered
        vcom tap; kickback is a budget line.
-     - The conversion bench prints ``strobe_step_mv``, the integrator's step at the strobe.
+     - The conversion bench prints ``strobe_step_mv``, the integrator's step across the strobe:
+       7.7 to 8.3 mV at typical and fast in the ``.ci/run`` of d99605f, with the conversion rows met.
+       Where it comes from is not yet resolved.
    * - 5
      - Power-down relied on ``ibias`` falling to zero; the mirror gate then discharged only through
        its diode, about 130 nA averaged in the window.

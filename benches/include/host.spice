@@ -1,10 +1,5 @@
 * Host, supplies, reference current and sensor pair around sabel_cdc
 
-* With en low the summing node and CI's inner plate have no DC path, and at the slow corner the
-* operating point then failed to converge. 1 TOhm from every node to ground gives them one; it
-* leaks under 1 nA in all, far below the power-down limit.
-.option rshunt=1e12
-
 * Supplies; vref feeds the reference current so that its power is counted
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

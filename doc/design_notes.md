@@ -55,12 +55,19 @@ otherwise, and each names the bench that gave it.
 - **Every bench ran at 1200 time points per microsecond.** ngspice takes the output step as the
   largest time step unless told otherwise. Every transient now gives a maximum step of 50 ns, which
   cut the front-end bench from 1576 to about 260 points per microsecond.
-- **At the slow corner the whole converter had no operating point.** With en low every switch on
-  the summing node is open, so `sense` and CI's inner plate have no DC path, and gmin and source
-  stepping both failed (ss, 1.08 V, 0 C; typical and fast converged). The converter benches now give
-  ngspice 1 TOhm from every node to ground (`rshunt`), which leaks under 1 nA in all.
+- **Still open: at the slow corner the whole converter has no operating point.** With en low every
+  switch on the summing node is open, so `sense` and CI's inner plate have no DC path, and gmin and
+  source stepping both fail (ss, 1.08 V, 0 C; typical and fast converge). A trial with 1 TOhm from
+  every node to ground (ngspice's `rshunt`, commit 25bb2ec) got past the operating point, and the
+  slow calibrations then left 7.7 fF (+1.5 pF) and 14.6 fF (-1.7 pF), but the slow conversion from
+  -0.40 pF stopped with "timestep too small" at 82.0 us. The trial was taken back out, so that the
+  typical and fast runs stay as verified; the slow rows stand in `signoff/pending`.
 - **The first conversion run stopped with "timestep too small" at 28.5 us** (typical, reltol 1e-3).
   The configuration now uses reltol 1e-4 with gear integration, as the kit needs.
+- **Still open: the calibration at the fast corner from +1.5 pF stopped with "timestep too small"
+  at 59.5 us,** in the search's last step (`.ci/run` of d99605f, stretch row calibration_corners,
+  which gates nothing). The same bench from -1.7 pF ran through and left 8.65 fF. The cause has not
+  been found yet.
 
 ### Logic and its co-simulation
 
@@ -97,4 +104,9 @@ The whole converter costs about 15 s of CPU time per simulated microsecond while
 about 300 transistors. The PSP models take about 10 us of CPU time per device and Newton iteration,
 and each cycle needs about 600 time points, most of them in the 30 ns after each clock edge. The
 co-simulated logic alone runs at 0.76 s per simulated microsecond, 90 % of it in the kit cells on
-its outputs. The whole CI run is given below.
+its outputs. The whole `.ci/run` of commit d99605f on a clean clone took 64 min of wall time and 402 min of CPU
+time on 8 cores, of which the sign-off run took about 60 min. Its slow-corner converter runs
+stopped at once (no operating point). Once they run, each conversion there takes about 50 min of CPU
+time, and the full run is estimated at 75 to 85 min on 8 cores, against the aim of 30 min. On a 2-core machine it would not fit
+in CI's time at all. The transistor count is the lever: the phase generator has 90 transistors, the
+front end's kit latch and multiplexer 30, and the DAC's kit AND gates 48.
