@@ -91,7 +91,7 @@ C {lab_pin.sym} 2200 230 0 0 {name=l55 lab=vssa}
 T {Unit 31.25 fF (4.51 um square), the same drawing as the CQ units.
 m= only on the kit device, as 2^k parallel units of one bit.} 0 280 0 0 0.2 0.2 {}
 T {Half unit 15.6 fF (3.175 um square): the kept code rounds to the nearest unit} 2100 280 0 0 0.2 0.2 {}
-T {and2_2 on bits 4 to 6: up to 2 pF of plate settles in a few ns} 1200 60 0 0 0.2 0.2 {}
+T {and2_2 on bits 4 to 6, whose plates carry up to 2 pF} 1200 60 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=sum}
 C {ipin.sym} -300 30 0 0 {name=p2 lab=code0}
 C {ipin.sym} -300 60 0 0 {name=p3 lab=code1}

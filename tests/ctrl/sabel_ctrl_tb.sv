@@ -161,8 +161,8 @@ module sabel_ctrl_tb;
   // Search follower
 
   // Starts at the sample point of the cycle that begins at the rising edge after the
-  // request or the wake-up. It checks every cycle of the lead-in (lead cycles, the first
-  // of them a wake-up cycle when wake is set) and of the search. With abort_at set, en
+  // request or the wake-up. It checks every cycle before the search (`lead` of them, the
+  // first a wake-up cycle when wake is set) and of the search. With abort_at set, en
   // falls in that search cycle and the task returns after the edge that follows.
   task automatic follow_search(input real target, input int lead, input bit wake,
                                input int abort_at, input string name);
