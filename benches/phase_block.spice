@@ -151,17 +151,18 @@ foreach tenable 2.5u 9.5u
 end
 echo "first_phase_errors = $&first_errors"
 
-* en low from 5.6 us with the clock running: every line static at its rail, supply current
+* en low from 5.6 us with the clock running: every line static at its rail (the sampling switch
+* held closed, every other switch open), supply current
 let tl0 = 6.65u
 let tl1 = 8.65u
 let static_errors = 0
-foreach line p1 p1d p2 p2d samp strobe
+foreach line p1 p1d p2 p2d samp_n strobe
   meas tran hi max v($line) from=$&tl0 to=$&tl1 > /dev/null
   if hi > v10
     let static_errors = static_errors + 1
   end
 end
-foreach line p1_n p1d_n p2_n p2d_n samp_n
+foreach line p1_n p1d_n p2_n p2d_n samp
   meas tran lo min v($line) from=$&tl0 to=$&tl1 > /dev/null
   if lo < v90
     let static_errors = static_errors + 1

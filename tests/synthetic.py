@@ -162,11 +162,15 @@ def write_cases(folder):
     bits = [1 if k < 5 else 0 if k < 8 else repeating_bit(k - 8) for k in range(150)]
     time, clk, dout = conversion_record(bits)
     # CQ's plate moves 4 mV in cycle 140 and -2 mV in cycle 141, and out steps 1.5 mV at
-    # the strobe of cycle 100, so cq_move_mv is 4 and strobe_step_mv 1.5
+    # the strobe of cycle 100, so cq_move_mv is 4 and strobe_step_mv 1.5. In cycle 6, at
+    # 6.501 us and so before the judged cycles, the plate moves 8 mV and out steps 9 mV, as
+    # a wake-up does: neither counts.
     moves = [0.0] * 150
     moves[140], moves[141] = 0.004, -0.002
+    moves[6] = 0.008
     kicks = [0.0] * 150
     kicks[100] = 0.0015
+    kicks[6] = 0.009
     detail = detail_record(150, moves, kicks)
     grid = np.unique(np.concatenate([time, detail[0]]))
     grid = grid[grid <= time[-1]]

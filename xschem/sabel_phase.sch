@@ -408,7 +408,7 @@ C {lab_pin.sym} 6260 1270 0 1 {name=l265 lab=p2d_n}
 C {lab_pin.sym} 6260 1330 0 1 {name=l266 lab=vssa}
 C {lab_pin.sym} 6260 1300 0 1 {name=l267 lab=vssa}
 T {driver nmos: 200 fF of plate logic and line} 6315 1275 0 0 0.15 0.15 {}
-T {Sampling switch: opens at the rising clk edge, closes after p2d has risen} 0 1800 0 0 0.25 0.25 {}
+T {Sampling switch: opens at the rising clk edge, closes after p2d has risen; held closed while en is low} 0 1800 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MGSPA l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1900 0 0 {name=l268 lab=c}
 C {lab_pin.sym} 20 1870 0 1 {name=l269 lab=vdda}
@@ -424,15 +424,27 @@ T {pmos at L=0.25u leaks a sixth of a minimum-length one} 75 1975 0 0 0.15 0.15 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MGSNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2100 0 0 {name=l276 lab=c}
 C {lab_pin.sym} 20 2070 0 1 {name=l277 lab=samp_g}
-C {lab_pin.sym} 20 2130 0 1 {name=l278 lab=vssa}
+C {lab_pin.sym} 20 2130 0 1 {name=l278 lab=gs_n}
 C {lab_pin.sym} 20 2100 0 1 {name=l279 lab=vssa}
 T {logic gate: small nmos, pmos L=0.25u for low leakage with en low} 75 2075 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=MGSNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2100 0 0 {name=l280 lab=p2d_h}
 C {lab_pin.sym} 420 2070 0 1 {name=l281 lab=samp_g}
-C {lab_pin.sym} 420 2130 0 1 {name=l282 lab=vssa}
+C {lab_pin.sym} 420 2130 0 1 {name=l282 lab=gs_n}
 C {lab_pin.sym} 420 2100 0 1 {name=l283 lab=vssa}
 T {logic gate: small nmos, pmos L=0.25u for low leakage with en low} 475 2075 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1900 0 0 {name=MGSPE l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 1900 0 0 {name=l901 lab=en}
+C {lab_pin.sym} 820 1870 0 1 {name=l902 lab=vdda}
+C {lab_pin.sym} 820 1930 0 1 {name=l903 lab=samp_g}
+C {lab_pin.sym} 820 1900 0 1 {name=l904 lab=vdda}
+T {en low closes the sampling switch, so the hold capacitors have a DC path in power-down and ngspice an operating point at ss and 0 C} 875 1875 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MGSNE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 2100 0 0 {name=l905 lab=en}
+C {lab_pin.sym} 820 2070 0 1 {name=l906 lab=gs_n}
+C {lab_pin.sym} 820 2130 0 1 {name=l907 lab=vssa}
+C {lab_pin.sym} 820 2100 0 1 {name=l908 lab=vssa}
+T {in series with both pull-downs; twice their width keeps the stack at two thirds of one pull-down} 875 2075 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1900 0 0 {name=MSAHP l=0.25u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1900 0 0 {name=l284 lab=samp_g}
 C {lab_pin.sym} 1460 1870 0 1 {name=l285 lab=vdda}

@@ -6,7 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-from .measure import calibration_residual_ff, conversion_figures, plate_move_mv, strobe_step_mv
+from .measure import (SETTLE_US, calibration_residual_ff, conversion_figures, plate_move_mv,
+                      strobe_step_mv)
 from .waves import WaveformError, read_waves
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -64,7 +65,9 @@ def figures(mode, folder):
             waves["time"], waves["v(clk)"], waves["v(dout)"], values["vdda_v"],
             values["t_en_us"] * 1e-6, values["cdiff_pf"], values["cq_pf"])
         detail = read_waves(folder / "waves.txt", NEEDS["conversion_detail"][1])
-        start = values["t_en_us"] * 1e-6
+        # over the judged cycles, as the conversion row: the integrator is reset and vcom
+        # settles in the cycles before them
+        start = (values["t_en_us"] + SETTLE_US) * 1e-6
         yield "cq_move_mv", plate_move_mv(
             detail["time"], detail["v(xdut.strobe)"], detail["v(xdut.p2)"],
             detail["v(xdut.xfe.qplate)"], values["vdda_v"], start)

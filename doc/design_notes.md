@@ -55,19 +55,32 @@ otherwise, and each names the bench that gave it.
 - **Every bench ran at 1200 time points per microsecond.** ngspice takes the output step as the
   largest time step unless told otherwise. Every transient now gives a maximum step of 50 ns, which
   cut the front-end bench from 1576 to about 260 points per microsecond.
-- **Still open: at the slow corner the whole converter has no operating point.** With en low every
-  switch on the summing node is open, so `sense` and CI's inner plate have no DC path, and gmin and
-  source stepping both fail (ss, 1.08 V, 0 C; typical and fast converge). A trial with 1 TOhm from
-  every node to ground (ngspice's `rshunt`, commit 25bb2ec) got past the operating point, and the
-  slow calibrations then left 7.7 fF (+1.5 pF) and 14.6 fF (-1.7 pF), but the slow conversion from
-  -0.40 pF stopped with "timestep too small" at 82.0 us. The trial was taken back out, so that the
-  typical and fast runs stay as verified; the slow rows stand in `signoff/pending`.
+- **At the slow corner the whole converter had no operating point** (ss, 1.08 V, 0 C; typical and
+  fast converged). We first blamed the summing node, and a trial with 1 TOhm from every node to
+  ground (ngspice's `rshunt`, commit 25bb2ec, taken back out) got past it. Removing one block at a
+  time from an operating-point run of the power_down deck at ss and 0 C then showed that only the
+  comparator mattered, and a 1 TOhm trial resistor on each node of it in turn pointed at its two hold
+  capacitors: with en low the sampling switch was open, so they had no DC path, and at 0 C the off
+  switches leak too little for ngspice to find one. The phase generator now holds the sampling switch
+  closed while en is low (MGSPE and MGSNE on `samp_g`), so the hold capacitors see the integrator
+  output and the filtered vcom tap in power-down. The operating point now converges at ss and 0 C
+  (`signoff sim ... power_down --corner slow`: 0.95 nA), and phase_block checks that `samp` is high
+  and every other line low while en is low.
 - **The first conversion run stopped with "timestep too small" at 28.5 us** (typical, reltol 1e-3).
   The configuration now uses reltol 1e-4 with gear integration, as the kit needs.
-- **Still open: the calibration at the fast corner from +1.5 pF stopped with "timestep too small"
-  at 59.5 us,** in the search's last step (`.ci/run` of d99605f, stretch row calibration_corners,
-  which gates nothing). The same bench from -1.7 pF ran through and left 8.65 fF. The cause has not
-  been found yet.
+- **The calibration at the fast corner from +1.5 pF stopped with "timestep too small" at 59.5 us**
+  (`.ci/run` of d99605f, stretch row calibration_corners). ngspice named no trouble node or device.
+  With XSPICE devices in the circuit ngspice lowers
+  trtol from 7 to 1 for every device; the converter benches now set it back to 7 (`set xtrtol=7`),
+  and the same run then finished and left 6.46 fF. The time points fall from 24842 to 13358 over
+  the first 25 us of the conversion bench at typical, the bitstream is the same, and the integrator
+  output at the end of each cycle moves by at most 0.06 mV.
+- **KLU stopped a slow conversion that Sparse 1.3 finished.** KLU cut the run time of the first 25 us
+  of the conversion bench at typical from 122.7 to 95.5 s, but with it and trtol 7 the slow conversion from +0.25 pF stopped
+  with "timestep too small" at 84.53 us, where an RC delay node of the phase generator crosses its
+  inverter's threshold; more Newton iterations a point (`itl4=50`) stopped at the same instant.
+  With trtol 7 and Sparse 1.3, trtol 1 and KLU, or the old options, the same 90 us ran through. The
+  benches keep Sparse 1.3.
 
 ### Logic and its co-simulation
 

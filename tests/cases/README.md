@@ -4,7 +4,7 @@ Every file here is written by the project. The `post_*` folders come from `pytho
 
 | Case | Contents | Expected result |
 |---|---|---|
-| `post_conversion` | Enable at 5 us, 150 clock cycles with rising edges at 0.501 us + k us. From edge 8 on the bits repeat 35 ones in every 64, and edges 5 to 7 carry zeros. cdiff 0.05 pF, CQ 0.5 pF, so the ideal density is 0.55. The strobe rises 5 ns after each clk edge and p2 opens 15 ns after it. CQ's plate moves 4 mV in cycle 140 and -2 mV in cycle 141, between the strobe and p2 opening, and out steps 1.5 mV at the strobe of cycle 100. | `error_pct = 0.3125` (70 ones in the 128 bits from 8 us on). `wake_us = 1.501`, because the window from edge 5 holds 68 ones (1.875 %) and every later one at least 69 (1.09 %). `cq_move_mv = 4`, `strobe_step_mv = 1.5`. |
+| `post_conversion` | Enable at 5 us, 150 clock cycles with rising edges at 0.501 us + k us. From edge 8 on the bits repeat 35 ones in every 64, and edges 5 to 7 carry zeros. cdiff 0.05 pF, CQ 0.5 pF, so the ideal density is 0.55. The strobe rises 5 ns after each clk edge and p2 opens 15 ns after it. CQ's plate moves 4 mV in cycle 140 and -2 mV in cycle 141, between the strobe and p2 opening, and out steps 1.5 mV at the strobe of cycle 100. In cycle 6, before the judged cycles, the plate moves 8 mV and out steps 9 mV. | `error_pct = 0.3125` (70 ones in the 128 bits from 8 us on). `wake_us = 1.501`, because the window from edge 5 holds 68 ones (1.875 %) and every later one at least 69 (1.09 %). `cq_move_mv = 4`, `strobe_step_mv = 1.5`: the steps of cycle 6 come before the judged cycles from 8 us on. |
 | `post_calibration` | A search that ends at the rising edge at 60.5 us, where busy falls and code0 goes high. In the last step the integrator is reset in cycle 1 and then rises 6 mV in each phase 2 (CI 5 pF, VDDA 1.2 V), so the residual of the step is 25 fF. | `residual_ff = 9.375` (25 fF less the half unit of 15.625 fF, the last trial bit kept). |
 | `post_truncated` | The conversion record cut in the middle of a row. | Exit 1, a row with 2 values where the header names 7. |
 | `post_garbled_log` | The conversion record with `cdiff_pf = 5.0e-02pF` in the log. | Exit 1, cdiff_pf is not a number. |
