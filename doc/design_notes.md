@@ -81,6 +81,15 @@ otherwise, and each names the bench that gave it.
   inverter's threshold; more Newton iterations a point (`itl4=50`) stopped at the same instant.
   With trtol 7 and Sparse 1.3, trtol 1 and KLU, or the old options, the same 90 us ran through. The
   benches keep Sparse 1.3.
+- **Three of twenty converter runs stopped with "timestep too small"** in the `.ci/run` of
+  1134900 (slow from -0.40 pF at 88.53 us and fast from -0.40 pF at 89.50 us, both without a
+  trouble node, and the slow calibration from +1.5 pF at 39.53 us, at `en_in`). The slow one stopped
+  where the phase generator's RC node `p2_rc` crosses its inverter's threshold, as the KLU run had;
+  `set ngdebug` added nothing. A looser charge tolerance (`chgtol=1e-13`) stopped earlier and moved
+  the fast conversion to 0.96 % with 125 mV of plate movement, so it was dropped. Newton's
+  absolute floors of 100 pA and 10 uV (`abstol=1e-10 vntol=1e-5`, benches/include/host.spice)
+  let all three runs finish, with 0.2539 % at slow (the same as with the old options), 0.1817 % at
+  fast and 7.71 fF (the rshunt trial gave 7.7 fF).
 
 ### Logic and its co-simulation
 
