@@ -9,9 +9,6 @@ Sabel calibration bench
 
 .control
 save v(clk) v(busy) v(vdda) v(xdut.out) v(xdut.code0) i(vrcu) i(vrch) i(vrci)
-* ngspice drops trtol from 7 to 1 for the whole circuit when XSPICE devices are present;
-* the logic's bridges need no such care, and trtol 7 takes about half the time points
-set xtrtol=7
 tran 1n 68u 0 50n
 
 * corner values of CI, the unit and the half unit from their replicas

@@ -10,9 +10,6 @@ Sabel conversion bench
 save v(clk) v(dout) v(en) v(vdda) v(vddd) v(par_cdiff) v(par_ten)
 + i(vdda) i(vddd) i(vref) i(vrcq) i(vrci)
 + v(xdut.xfe.qplate) v(xdut.strobe) v(xdut.p2) v(xdut.out)
-* ngspice drops trtol from 7 to 1 for the whole circuit when XSPICE devices are present;
-* the logic's bridges need no such care, and trtol 7 takes about half the time points
-set xtrtol=7
 tran 1n 137u 0 50n
 
 * corner values of CQ and CI from their replicas

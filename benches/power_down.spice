@@ -9,9 +9,6 @@ Sabel power-down bench
 
 .control
 save v(vdda) v(en) i(vdda) i(vref)
-* ngspice drops trtol from 7 to 1 for the whole circuit when XSPICE devices are present;
-* the logic's bridges need no such care, and trtol 7 takes about half the time points
-set xtrtol=7
 tran 1n 36u 0 50n
 meas tran i_a avg i(vdda) from=25u to=35u
 meas tran i_r avg i(vref) from=25u to=35u

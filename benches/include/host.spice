@@ -1,10 +1,5 @@
 * Host, supplies, reference current and sensor pair around sabel_cdc
 
-* Newton's absolute floors: 100 pA and 10 uV, against 1 fC and 0.2 mV of the smallest figure that
-* the benches read. With ngspice's 1 pA and 1 uV, three of twenty converter runs stopped with
-* "timestep too small" at edges of the phase generator
-.options abstol=1e-10 vntol=1e-5
-
 * Supplies; vref feeds the reference current so that its power is counted
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

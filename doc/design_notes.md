@@ -68,28 +68,29 @@ otherwise, and each names the bench that gave it.
   and every other line low while en is low.
 - **The first conversion run stopped with "timestep too small" at 28.5 us** (typical, reltol 1e-3).
   The configuration now uses reltol 1e-4 with gear integration, as the kit needs.
-- **The calibration at the fast corner from +1.5 pF stopped with "timestep too small" at 59.5 us**
-  (`.ci/run` of d99605f, stretch row calibration_corners). ngspice named no trouble node or device.
-  With XSPICE devices in the circuit ngspice lowers
-  trtol from 7 to 1 for every device; the converter benches now set it back to 7 (`set xtrtol=7`),
-  and the same run then finished and left 6.46 fF. The time points fall from 24842 to 13358 over
-  the first 25 us of the conversion bench at typical, the bitstream is the same, and the integrator
-  output at the end of each cycle moves by at most 0.06 mV.
-- **KLU stopped a slow conversion that Sparse 1.3 finished.** KLU cut the run time of the first 25 us
-  of the conversion bench at typical from 122.7 to 95.5 s, but with it and trtol 7 the slow conversion from +0.25 pF stopped
-  with "timestep too small" at 84.53 us, where an RC delay node of the phase generator crosses its
-  inverter's threshold; more Newton iterations a point (`itl4=50`) stopped at the same instant.
-  With trtol 7 and Sparse 1.3, trtol 1 and KLU, or the old options, the same 90 us ran through. The
-  benches keep Sparse 1.3.
-- **Three of twenty converter runs stopped with "timestep too small"** in the `.ci/run` of
-  1134900 (slow from -0.40 pF at 88.53 us and fast from -0.40 pF at 89.50 us, both without a
-  trouble node, and the slow calibration from +1.5 pF at 39.53 us, at `en_in`). The slow one stopped
-  where the phase generator's RC node `p2_rc` crosses its inverter's threshold, as the KLU run had;
-  `set ngdebug` added nothing. A looser charge tolerance (`chgtol=1e-13`) stopped earlier and moved
-  the fast conversion to 0.96 % with 125 mV of plate movement, so it was dropped. Newton's
-  absolute floors of 100 pA and 10 uV (`abstol=1e-10 vntol=1e-5`, benches/include/host.spice)
-  let all three runs finish, with 0.2539 % at slow (the same as with the old options), 0.1817 % at
-  fast and 7.71 fF (the rshunt trial gave 7.7 fF).
+- **Converter runs stop with "timestep too small" now and then.** Every case so far ends with a
+  step of 6.25e-20 s, an eighth of ngspice's floor of 1e-11 times the 50 ns maximum step, mostly
+  with no trouble node named, within 35 ns of a clock edge. What we tried, each on the runs that
+  had stopped (schematic netlists, Sparse 1.3 unless said):
+  - ngspice's own options for a circuit with XSPICE devices (trtol 1, reltol 1e-4, gear): the
+    `.ci/run` of d99605f stopped once in 18 runs (fast calibration from +1.5 pF at 59.5 us).
+  - trtol back at 7 (`set xtrtol=7`), which takes about half the time points (24842 against 13358
+    over the first 25 us at typical, the same bitstream, the integrator output within 0.06 mV): the
+    `.ci/run` of 1134900 stopped in 3 of 20 runs (slow and fast from -0.40 pF at 88.53 and 89.50 us,
+    slow calibration from +1.5 pF at 39.53 us with trouble at `en_in`). The slow one stops where
+    the phase generator's RC node `p2_rc` crosses its inverter's threshold; `set ngdebug` there, and
+    `itl4=50` on the KLU run below, changed nothing.
+  - KLU with trtol 7: 95.5 s against 122.7 s for the first 25 us at typical, and the slow conversion
+    from +0.25 pF stopped at 84.53 us at the same phase-generator edge.
+  - Newton floors of 100 pA and 10 uV with trtol 7 let those three runs finish, but the `.ci/run`
+    of 048e7c3 then stopped in 4 others of 20 (two conversions and two mismatch samples of the
+    typical calibration), so they were dropped. A looser charge tolerance (`chgtol=1e-13`) stopped
+    sooner and moved the fast conversion to 0.96 % with 125 mV of plate movement; a 1 ps
+    `minbreak` changed nothing.
+  - trtol 1 and trtol 3, each on the three runs that had stopped with trtol 7: all six finished,
+    with the same figures to four digits (0.2539 % slow, 0.1817 % fast, 7.714 fF), trtol 3 in
+    four fifths of the time.
+  The benches keep ngspice's own trtol 1. The cause inside ngspice has not been found.
 
 ### Logic and its co-simulation
 
