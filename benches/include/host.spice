@@ -1,5 +1,9 @@
 * Host, supplies, reference current and sensor pair around sabel_cdc
 
+* Newton's voltage floor at 10 uV, against 0.2 mV of integrator output for 1 fF; with 1 uV the fast
+* conversion from +0.25 pF stopped with "timestep too small" at the rising clock edge at 14.5 us
+.options vntol=1e-5
+
 * Supplies; vref feeds the reference current so that its power is counted
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
