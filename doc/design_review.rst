@@ -42,17 +42,18 @@ First review
      - costs margin of the conversion row
      - The front end takes the bit through a latch open in phase 1 only.
      - Conversion rows; the conversion bench prints ``cq_move_mv``, CQ's plate movement between the
-       strobe and p2 opening. A steering move would be VDDA; the ``.ci/run`` of d99605f shows 0.93 to
-       0.98 mV of coupling onto the held plate at typical and fast.
+       strobe and p2 opening, over the judged cycles. A steering move would be VDDA; the ``.ci/run``
+       of 31c772c shows 0.09 to 0.75 mV of coupling onto the held plate at the three corners.
    * - 4
      - Comparator kickback reached the integrator 5 ns before p2 opened, about 0.33 % of full scale
        that the error budget left out.
      - costs margin
      - A sampling switch opens before the strobe; the comparator's reference is its own filtered
        vcom tap; kickback is a budget line.
-     - The conversion bench prints ``strobe_step_mv``, the integrator's step across the strobe:
-       7.7 to 8.3 mV at typical and fast in the ``.ci/run`` of d99605f, with the conversion rows met.
-       Where it comes from is not yet resolved.
+     - The conversion bench prints ``strobe_step_mv``, the integrator's step across the strobe, over
+       the judged cycles: 0.005 to 0.019 mV at the three corners in the ``.ci/run`` of 31c772c. The
+       7.7 to 8.3 mV printed before came from the first strobe after ``en``, while vcom settled and
+       ``int_rst`` held the integrator in reset, and not from kickback.
    * - 5
      - Power-down relied on ``ibias`` falling to zero; the mirror gate then discharged only through
        its diode, about 130 nA averaged in the window.

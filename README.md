@@ -27,31 +27,33 @@ on Interface Circuits for CMOS-Integrable Bio-Chemical Sensors"), moved to 1.2 V
 ## Results
 
 Every figure below comes from the schematic netlists with estimated wire loads, because no layout is
-drawn yet. They come from the `.ci/run` of commit d99605f on a clean clone (`signoff run
-signoff/sabel.toml`, its spec/table.md and run folders), except the slow-corner calibration, which
-comes from `signoff sim signoff/sabel.toml calibration --corner slow` with a trial DC path on the
-summing node (commit 25bb2ec, since taken back out; see doc/design_notes.md).
+drawn yet. They come from the `.ci/run` of commit 31c772c on a clean clone (`signoff run
+signoff/sabel.toml`: its spec/table.md, and `python -m sabel.post` on its run folders for the
+figures of each corner). That run's verdict was SIGNOFF FAIL only because `signoff/pending` still
+listed the stretch resolution row, under which nothing fails; the next commit moved that row to a
+key of the project's own, and changed nothing that is simulated.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| function_typical: density error, % of full scale | at most 1.5 | 0.015, 0.60 | | | met |
-| conversion: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.015, 0.60 | not measured | 0.37, 0.18 | open at slow (signoff/pending) |
-| wake_up, us | at most 3 | 1.50, 0.50 | not measured | 0.50, 0.50 | open at slow (signoff/pending) |
-| active_power, uW | at most 150 | 73.1, 73.2 | | | met |
+| function_typical: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.015, 0.60 | | | met |
+| conversion: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.015, 0.60 | 0.13, 0.25 | 0.37, 0.18 | met |
+| wake_up, us (+0.25, -0.40 pF) | at most 3 | 1.50, 0.50 | 0.50, 0.50 | 0.50, 0.50 | met |
+| active_power, uW | at most 150 | 73.1, 73.2 | (62.6) | (85.1) | met |
 | calibration: residual, fF (+1.5, -1.7 pF) | at most 40 | 1.33, 13.0 | | | met |
-| calibration_mismatch: worst of 4 samples, fF | at most 40 | 16.3 | | | met |
-| calibration_corners (stretch), fF | at most 40 | 1.33, 13.0 | 7.7, 14.6 | stopped at 59.5 us ("timestep too small"), 8.65 | stretch, printed only |
+| calibration_mismatch: worst of 4 samples, fF | at most 40 | 4.9, 17.3 | | | met |
+| calibration_corners (stretch), fF (+1.5, -1.7 pF) | at most 40 | 1.33, 13.0 | 7.7, 14.6 | 6.5, 8.6 | met |
 | ota_gain, dB | at least 60 | 72.8 | 71.1 | 73.2 | met |
 | ota_stability: phase margin, phase 1 and 2, deg | at least 60 | 82.7, 83.1 | 82.5, 83.4 | 82.0, 82.6 | met |
-| powerdown_current, nA (fast, 70 C) | at most 500 | | | 163 | met |
+| powerdown_current, nA (fast, 70 C) | at most 500 | | | 158 | met |
 | resolution, resolution_stretch, model_agreement | | | | | loop model not built yet |
 | logic_bench, logic_reset, flow and slack rows | | | | | benches not built yet |
 
-At the slow corner the converter has no operating point with en low, because the summing node then
-has no DC path; doc/design_notes.md describes the case and the trial fix. The conversion bench also prints CQ's plate movement between the strobe and p2 opening
-(`cq_move_mv`, 0.93 to 0.98 mV at typical and fast, coupling onto a plate that the driver holds at
-a rail, where a steering error would move it by VDDA) and the integrator's step across the strobe
-(`strobe_step_mv`, 7.7 to 8.3 mV).
+Active power is a row at typical only; the slow and fast figures in brackets are printed by the same
+bench and judged by nothing. The conversion bench also prints, over the 128 judged cycles, CQ's plate
+movement between the strobe and p2 opening (`cq_move_mv`, 0.09 to 0.75 mV: coupling onto a plate
+that its driver holds at a rail, where a steering error would move it by VDDA) and the integrator's
+step across the strobe (`strobe_step_mv`, 0.005 to 0.019 mV of comparator kickback). The planted
+fault (`tests/faults/vcom_header_polarity.patch`) was caught by powerdown_current in the same run.
 
 ## How it works
 
@@ -62,7 +64,8 @@ loop and every driven plate steps: the excitation plate of CS falls from VDDA to
 and CQ steps like CR after a 1 and like CS after a 0. The integrator output moves by
 ((CS - CR) -/+ CQ)*VDDA/CI, and the offset cancels because the summing node returns to the same
 voltage in both phases. The StrongARM comparator reads the integrator through its own sampling switch
-at the rising clock edge, while phase 2 is still held, and the front end takes its bit through a
+(held closed while `en` is low, so that its hold capacitors never float) at the rising clock edge,
+while phase 2 is still held, and the front end takes its bit through a
 latch that is open in phase 1 only, so CQ never moves while CI is connected.
 
 A calibration starts when the host raises `cal`. No earlier than the fourth cycle after `en` rose,

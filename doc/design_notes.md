@@ -96,6 +96,7 @@ otherwise, and each names the bench that gave it.
     input bridges' threshold at 0.4 of vddd, with 100 ps input bridge delays (naming `ibias` as the
     trouble node) and with 1 ns edges from the output bridges, so the bridges do not set it. A Newton voltage floor of 10 uV (`vntol=1e-5`) or a current floor of 100 pA each let
     it through.
+  - trtol 1 with the 10 uV floor: the `.ci/run` of 31c772c finished all 21 converter runs.
   The benches keep ngspice's own trtol 1 and take a 10 uV voltage floor (benches/include/host.spice).
   The cause inside ngspice has not been found; since the runs are deterministic, a run that finished
   once finishes again, but a changed circuit can meet such a stop anew.
@@ -115,29 +116,27 @@ otherwise, and each names the bench that gave it.
 
 ## CPU time
 
-Each figure is user time of one ngspice run on one thread, on this 8-core machine with other runs
-going at the same time, from the run named beside it. Schematic netlists, reltol 1e-4.
+Each figure below is the time of one ngspice run on one thread in the `.ci/run` of commit 31c772c
+on a clean clone, read from its run folder (deck written to log closed), with up to eight runs
+going at once on this 8-core machine. Schematic netlists, reltol 1e-4, trtol 1, Sparse 1.3.
 
-| Bench | Simulated | CPU time |
+| Bench | Simulated | Time of one run |
 |---|---|---|
-| conversion (whole converter, typical, either input) | 137 us | about 38 min (36 min at 31 us short of the end, `signoff run`) |
-| conversion (fast) | 137 us | about 37 min |
-| calibration (whole converter, typical) | 68 us | about 17 min |
-| power_down (whole converter, fast) | 36 us | 4.0 min (`signoff sim ... power_down --corner fast`) |
-| ota_gain | DC and AC | 6 s |
-| ota_stability, phase 1 and phase 2 | AC | 5 s and 13 s |
-| ota_block | | 113 s |
-| comp_block | | 91 s |
-| phase_block | | 22 s |
-| fe_block | 6 us | about 7 s |
+| conversion (whole converter, each corner and input) | 137 us | 15.7 to 16.1 min |
+| calibration (whole converter, each corner, offset and sample) | 68 us | 7.6 to 8.7 min |
+| power_down (whole converter, fast) | 36 us | 94 s |
+| ota_gain | DC and AC | 2 to 3 s |
+| ota_stability, phase 1 and phase 2 | AC | 1 to 2 s and 5 to 8 s |
 
-The whole converter costs about 15 s of CPU time per simulated microsecond while converting, at
-about 300 transistors. The PSP models take about 10 us of CPU time per device and Newton iteration,
-and each cycle needs about 600 time points, most of them in the 30 ns after each clock edge. The
+The block benches ran on their own while designing (`signoff sim`, typical): ota_block 113 s,
+comp_block 91 s, phase_block 22 s, fe_block about 7 s. No row uses them, so `signoff run` skips
+them.
+
+The whole converter costs about 7 s per simulated microsecond at about 300 transistors. The
 co-simulated logic alone runs at 0.76 s per simulated microsecond, 90 % of it in the kit cells on
-its outputs. The whole `.ci/run` of commit d99605f on a clean clone took 64 min of wall time and 402 min of CPU
-time on 8 cores, of which the sign-off run took about 60 min. Its slow-corner converter runs
-stopped at once (no operating point). Once they run, each conversion there takes about 50 min of CPU
-time, and the full run is estimated at 75 to 85 min on 8 cores, against the aim of 30 min. On a 2-core machine it would not fit
-in CI's time at all. The transistor count is the lever: the phase generator has 90 transistors, the
-front end's kit latch and multiplexer 30, and the DAC's kit AND gates 48.
+its outputs. The whole `.ci/run` of 31c772c took 34.5 min of wall time, of which the sign-off run
+took 32.5 min (1951 s for the rows, 100 s for the planted fault), against the aim of 30 min. The 21
+converter runs take about 215 min of run time, so on a 2-core machine the run would take about
+110 min, close to CI's limit of 120 min. The transistor count stays the lever: the phase generator has 92
+transistors, the front end's kit latch and multiplexer 30, and the DAC's kit AND gates 48. Trtol 3
+took four fifths of the time and trtol 7 three quarters (see the stops above).
