@@ -30,8 +30,10 @@ Every figure below comes from the schematic netlists with estimated wire loads, 
 drawn yet. They come from the `.ci/run` of commit 31c772c on a clean clone (`signoff run
 signoff/sabel.toml`: its spec/table.md, and `python -m sabel.post` on its run folders for the
 figures of each corner). That run's verdict was SIGNOFF FAIL only because `signoff/pending` still
-listed the stretch resolution row, under which nothing fails; the next commit moved that row to a
-key of the project's own, and changed nothing that is simulated.
+listed the stretch resolution row, under which nothing fails; the next commit, 3c4b1b3, moved that
+row to a key of the project's own and changed nothing that is simulated. Its `.ci/run` on a clean
+clone gave the same figures in every run folder and the verdict SIGNOFF OPEN: every row that is not
+met stands in `signoff/pending` because its bench is not built yet.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
