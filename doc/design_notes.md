@@ -94,8 +94,8 @@ otherwise, and each names the bench that gave it.
     just after the rising clock edge, and so did the fast power-down run, which follows the same
     path until then. That stop stayed at 14.5006 us with 2 fF on the host's input nodes, with the
     input bridges' threshold at 0.4 of vddd, with 100 ps input bridge delays (naming `ibias` as the
-    trouble node) and with 1 ns edges from the output bridges, so the bridges do not set it. A Newton voltage floor of 10 uV (`vntol=1e-5`) or a current floor of 100 pA each let
-    it through.
+    trouble node) and with 1 ns edges from the output bridges, so the bridges do not set it. A Newton voltage floor of 10 uV (`vntol=1e-5`) or a current floor of 100 pA each took
+    the run past that edge (runs stopped at 14.6 us on purpose).
   - trtol 1 with the 10 uV floor: the `.ci/run` of 31c772c finished all 21 converter runs.
   The benches keep ngspice's own trtol 1 and take a 10 uV voltage floor (benches/include/host.spice).
   The cause inside ngspice has not been found; since the runs are deterministic, a run that finished
