@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 export PYTHONPATH := python
 
-.PHONY: all netlists rtl sim test pytest signoff clean
+.PHONY: all netlists rtl layout sim test pytest signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 
 clean:
 	rm -rf build
+
+# Drawn blocks: each Magic script places and wires its cell and writes build/layout/CELL.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/sabel_*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
 
 # Logic for d_cosim
 rtl: build/rtl/sabel_ctrl.vvp
@@ -42,6 +53,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/" >&2; exit 1; }
 	@echo "Open items (signoff/pending):"; cat signoff/pending; echo
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

@@ -1,6 +1,6 @@
 Sabel calibration bench
 * cal is raised together with en; sabel.post reads the residual from the integrator's swing over
-* the last search step and removes the half unit and the trial bit
+* the check step that follows the search, with the kept code and no half unit
 
 .param offset=1.5p cdiff=0
 .param t_en=5u t_off=1 t_cal=5u
@@ -8,8 +8,8 @@ Sabel calibration bench
 .include $ROOT/benches/include/host.spice
 
 .control
-save v(clk) v(busy) v(vdda) v(xdut.out) v(xdut.code0) i(vrcu) i(vrch) i(vrci)
-tran 1n 68u 0 50n
+save v(clk) v(busy) v(vdda) v(xdut.out) i(vrcu) i(vrch) i(vrci)
+tran 1n 76u 0 50n
 
 * corner values of CI, the unit and the half unit from their replicas
 let vsup = v(vdda)[0]
@@ -23,10 +23,9 @@ let chalf_ff = abs(i_ch)*2e-6/vsup*1e15
 print vdda_v ci_pf cu_ff chalf_ff
 
 let out = v(xdut.out)
-let code0 = v(xdut.code0)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata waves.txt v(clk) v(busy) out code0
+wrdata waves.txt v(clk) v(busy) out
 .endc
 .end

@@ -52,6 +52,18 @@ foreach frac 0.5 0.4 0.6
   * coarse, 1 mV a decision upwards; bits are read 45 ns after each decision
   alter @vpat[pwl] = [ 0 -20m 4.02u 20m ]
   tran 1n 4.1u 0 5n
+
+  * a run that stopped early prints no figure
+  let ran = 0
+  if length(time) > 1
+    if time[length(time)-1] ge 4.09u
+      let ran = 1
+    end
+  end
+  if ran = 0
+    echo "comp_block: a transient did not reach its end, no figure"
+    quit 1
+  end
   let vhalf = $vsup/2
   let found = 0
   let k = 1
@@ -76,6 +88,18 @@ foreach frac 0.5 0.4 0.6
   * fine, 0.1 mV a decision up and down across the coarse trip, with a glitch check on bit
   alter @vpat[pwl] = [ 0 $&lo 3.02u $&hi 6.02u $&lo ]
   tran 1n 6.1u 0 5n
+
+  * a run that stopped early prints no figure
+  let ran = 0
+  if length(time) > 1
+    if time[length(time)-1] ge 6.09u
+      let ran = 1
+    end
+  end
+  if ran = 0
+    echo "comp_block: a transient did not reach its end, no figure"
+    quit 1
+  end
   let vhalf = $vsup/2
   let v10 = 0.1*$vsup
   let v90 = 0.9*$vsup
@@ -145,6 +169,18 @@ foreach frac 0.5 0.4 0.6
   let d = $offset - 300m
   alter @vpat[pwl] = [ 0 $&a 700n $&a 701n $&b 1.7u $&b 1.701u $&a 2.7u $&a 2.701u $&c 3.7u $&c 3.701u $&d ]
   tran 1n 4.7u 0 10n
+
+  * a run that stopped early prints no figure
+  let ran = 0
+  if length(time) > 1
+    if time[length(time)-1] ge 4.69u
+      let ran = 1
+    end
+  end
+  if ran = 0
+    echo "comp_block: a transient did not reach its end, no figure"
+    quit 1
+  end
 
   let vhalf = $vsup/2
   let vtop = $vsup

@@ -1,18 +1,26 @@
-Sabel front end and calibration DAC with a behavioural amplifier
-* Phase sources stand in for sabel_phase and a high-gain VCVS for the OTA, so this deck checks only
-* the charge bookkeeping of CI, CQ, the DAC weights and the excitation drivers.
+Sabel front end and calibration DAC around the integrator OTA
+* Phase sources stand in for sabel_phase, so this deck checks the charge bookkeeping of CI, CQ,
+* the DAC weights and the excitation drivers.
 
 .param cdiff=0.25p offset=0
 vdda vdda 0 {vdd}
-vcm vcm 0 {vdd/2}
+ven en_src 0 {vdd}
+ren en_src en 200
+iref 0 ibias 1u
 
-* phases: clk rises at 0.5 us + n us
-vp1 p1 0 pulse(0 {vdd} 520n 1n 1n 477n 1u)
-vp1n p1_n 0 pulse({vdd} 0 520n 1n 1n 477n 1u)
-vp2 p2 0 pulse({vdd} 0 510n 1n 1n 487n 1u)
-vp2n p2_n 0 pulse(0 {vdd} 510n 1n 1n 487n 1u)
-vp2d p2d 0 pulse({vdd} 0 513n 1n 1n 487n 1u)
-vp2dn p2d_n 0 pulse(0 {vdd} 513n 1n 1n 487n 1u)
+* phases: clk rises at 0.5 us + n us, each line through 200 ohm
+vp1 p1_s 0 pulse(0 {vdd} 520n 1n 1n 477n 1u)
+vp1n p1n_s 0 pulse({vdd} 0 520n 1n 1n 477n 1u)
+vp2 p2_s 0 pulse({vdd} 0 510n 1n 1n 487n 1u)
+vp2n p2n_s 0 pulse(0 {vdd} 510n 1n 1n 487n 1u)
+vp2d p2d_s 0 pulse({vdd} 0 513n 1n 1n 487n 1u)
+vp2dn p2dn_s 0 pulse(0 {vdd} 513n 1n 1n 487n 1u)
+rp1 p1_s p1 200
+rp1n p1n_s p1_n 200
+rp2 p2_s p2 200
+rp2n p2n_s p2_n 200
+rp2d p2d_s p2d 200
+rp2dn p2dn_s p2d_n 200
 
 * bit, cq_en, reset and DAC code from the bench
 vbit bit 0 pwl(0 0 2.7u 0 2.701u {vdd})
@@ -23,7 +31,7 @@ vc1 code1 0 0
 vc2 code2 0 0
 vc3 code3 0 0
 vc4 code4 0 0
-vc5 code5 0 {vdd}
+vc5 code5 0 0
 vc6 code6 0 0
 vhalf half 0 0
 
@@ -36,10 +44,9 @@ ces es 0 0.2p
 cer er 0 0.2p
 csum sum 0 0.5p
 
-* behavioural transconductor, bench only: 1 mS, 50 uA slew limit, gain 1e4
-bamp vcm out i = 50u*tanh((v(vcm) - v(sum))/0.05)
-rout out vcm 10meg
-cout out 0 0.2p
+xota sum out vcm vcm_cmp ibias en vdda 0 sabel_ota
+* comparator input: its hold capacitor as a unit MIM
+xcmp out 0 cap_cmim w=5.77u l=5.77u m=1
 
 xfe sum out exc_s exc_r p1 p1_n p2 p2_n p2d p2d_n bit cq_en int_rst vdda 0 sabel_fe
 xdac sum code0 code1 code2 code3 code4 code5 code6 half p2d p2d_n vdda 0 sabel_caldac
@@ -47,6 +54,19 @@ xdac sum code0 code1 code2 code3 code4 code5 code6 half p2d p2d_n vdda 0 sabel_c
 .control
 save v(out) v(sum) v(p2) v(vdda)
 tran 1n 6u 0 50n
+
+* a run that stopped early prints no figure
+let ran = 0
+if length(time) > 1
+  if time[length(time)-1] ge 5.99u
+    let ran = 1
+  end
+end
+if ran = 0
+  echo "fe_block: the transient did not reach its end, no figure"
+  quit 1
+end
+
 * out at the end of each phase 2, just before the rising clk edge
 let vsup = v(vdda)[0]
 meas tran v1 find v(out) at=1.495u

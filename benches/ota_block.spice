@@ -26,8 +26,10 @@ vp2 p2s 0 pulse(0 {vdd} 1.506u 1n 1n 500n 1u)
 vp2n p2ns 0 pulse({vdd} 0 1.506u 1n 1n 500n 1u)
 vp2d p2ds 0 pulse(0 {vdd} 1.510u 1n 1n 500n 1u)
 vp2dn p2dns 0 pulse({vdd} 0 1.510u 1n 1n 500n 1u)
-vsamp samps 0 pulse(0 {vdd} 1.514u 1n 1n 484n 1u)
-vsampn sampns 0 pulse({vdd} 0 1.514u 1n 1n 484n 1u)
+* samp starts high, as the phase generator holds it before the clock runs, so that the
+* comparator's hold capacitors have a DC path at the operating point
+vsamp samps 0 pulse({vdd} 0 1.999u 1n 1n 514n 1u)
+vsampn sampns 0 pulse(0 {vdd} 1.999u 1n 1n 514n 1u)
 vstrobe strobes 0 pulse(0 {vdd} 2.002u 1n 1n 512n 1u)
 vrst rsts 0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
 rp1 p1s p1 200
@@ -86,6 +88,18 @@ rsw5 out5 sum5 1k
 save v(vcom) v(vcom4) v(vcom_cmp4) v(out) v(sum) v(vdd1) v(sum2) i(vdd1) i(vdd3) i(vdd5) @iref1[current] @iref3[current] @iref5[current] i(eclamp)
 tran 0.5n 9.5u 0 1n
 
+* a run that stopped early prints no figure
+let ran = 0
+if length(time) > 1
+  if time[length(time)-1] ge 9.49u
+    let ran = 1
+  end
+end
+if ran = 0
+  echo "ota_block: the transient did not reach its end, no figure"
+  quit 1
+end
+
 * static current of the clamped copy and the average of the clocked one over cycle 8
 let vsup = v(vdd1)[0]
 meas tran i3 avg i(vdd3) from=3.5u to=3.9u
@@ -122,15 +136,21 @@ meas tran slew_fall min slope from=6u to=6.5u
 let slew_fall_v_us = -slew_fall
 
 * settling of out within 1 mV of its end-of-phase value, worst of cycles 5 to 8;
-* phase 2 from p2 rising, phase 1 from p1 rising
+* phase 2 from p2 rising, phase 1 from p1 rising. Each find starts from a value that no
+* waveform gives, so a find that fails leaves it there and the figures are withheld.
 set settle_p1 = 0
 set settle_p2 = 0
 set vg_error = 0
+let measured = 0
 foreach cycle 5 6 7 8
   let t2 = ($cycle + 0.506)*1e-6
   let t2end = ($cycle + 0.998)*1e-6
   let t1 = ($cycle + 1.018)*1e-6
   let t1end = ($cycle + 1.498)*1e-6
+  let end2 = -1e3
+  let end1 = -1e3
+  let sum_p1 = -1e3
+  let sum_p2 = -1e3
   meas tran end2 find v(out) at=$&t2end
   meas tran end1 find v(out) at=$&t1end
   let window2 = (time ge t2)*(time le t2end)
@@ -152,6 +172,9 @@ foreach cycle 5 6 7 8
   if vg gt $vg_error
     set vg_error = "$&vg"
   end
+  if end2 gt -1 and end1 gt -1 and sum_p1 gt -1 and sum_p2 gt -1
+    let measured = measured + 1
+  end
 end
 
 * power-down copy, 4 to 8.5 us after en fell
@@ -168,9 +191,13 @@ echo "vcom_cmp_settle_us = $&vcom_cmp_settle_us"
 echo "vcom_kick_mv = $&vcom_kick_mv"
 echo "slew_rise_v_us = $&slew_rise_v_us"
 echo "slew_fall_v_us = $&slew_fall_v_us"
-echo "settle_p1_ns = $settle_p1"
-echo "settle_p2_ns = $settle_p2"
-echo "virtual_ground_error_mv = $vg_error"
+if measured = 4
+  echo "settle_p1_ns = $settle_p1"
+  echo "settle_p2_ns = $settle_p2"
+  echo "virtual_ground_error_mv = $vg_error"
+else
+  echo "ota_block: settling measured in $&measured of 4 cycles, no settling figure"
+end
 echo "idd_off_na = $&idd_off_na"
 .endc
 

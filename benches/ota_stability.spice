@@ -1,7 +1,9 @@
-Sabel OTA loop gain in the autozero and integrating phases
+Sabel OTA loop gain and gain-boost loop gain in the autozero and integrating phases
+* Circuit of the python3 -m sabel.ota_stability command bench, which adds the kit header, the
+* cells, a copy of sabel_ota with the booster's input gate on its own port, and the analyses.
 
 .param phase=1
-.param probe=0
+.param main_v=0 main_i=0 booster_v=0 booster_i=0
 
 * supply, enable and reference current
 vdda vdda 0 {vdd}
@@ -30,7 +32,7 @@ ces es 0 0.2p
 cer er 0 0.2p
 csum sum 0 0.5p
 
-xota sum_ota out vcom vcom_cmp ibias en vdda 0 sabel_ota
+xota sum_ota out vcom vcom_cmp ibias en vdda 0 f2 f2_booster sabel_ota_booster_probe
 xfe sum out exc_s exc_r p1 p1_n p2 p2_n p2d p2d_n bit cq_en int_rst vdda 0 sabel_fe
 xdac sum code code code code code code code code p2d p2d_n vdda 0 sabel_caldac
 
@@ -38,43 +40,17 @@ xdac sum code code code code code code code code p2d p2d_n vdda 0 sabel_caldac
 * its two stable states leave the operating point without a solution at the slow corner
 xcmp out 0 cap_cmim w=4.51u l=4.51u m=1
 
-* DC servo for phase 2, where CI leaves out without a DC path; 1 TOhm is far above CI's impedance
-rservo out sum 1t
+* DC servo for phase 2, where CI leaves out without a DC path. 100 MOhm is 1e4 times CI's
+* impedance at the crossover, and low enough against gmin that the operating point converges
+* directly (1 TOhm left it to the transient fallback).
+rservo out sum 100meg
 
 * loop broken at the OTA's inverting input with a voltage and a current probe (Tian's method)
-vprobe sum_ota sum dc 0 ac {1 - probe}
-iprobe 0 sum_ota dc 0 ac {probe}
+vprobe sum_ota sum dc 0 ac {main_v}
+iprobe 0 sum_ota dc 0 ac {main_i}
 
-.control
-save v(sum_ota) i(vprobe)
-ac dec 20 1 1g
-let vv = v(sum_ota)
-let iv = i(vprobe)
-alterparam probe=1
-reset
-ac dec 20 1 1g
-let vi = v(sum_ota)
-let ii = i(vprobe)
-let loop = -1/(1 - 1/(2*(ac1.iv*vi - ac1.vv*ii) + ac1.vv + ii))
-let loop_mag = mag(loop)
-let loop_phase = cph(loop)*180/pi
-
-meas ac unity when loop_mag=1 fall=1
-meas ac phase_unity find loop_phase at=unity
-meas ac gain_peak max loop_mag
-meas ac phase_low find loop_phase at=1
-let phase_margin_deg = 180 + phase_unity
-let unity_mhz = unity/1e6
-let loop_gain_db = 20*log10(gain_peak)
-
-* the loop must start with a positive real part, or the margin is read against the wrong branch
-if abs(phase_low) lt 90
-  echo "phase_margin_deg = $&phase_margin_deg"
-  echo "unity_mhz = $&unity_mhz"
-  echo "loop_gain_db = $&loop_gain_db"
-else
-  echo "ota_stability: loop phase at 1 Hz is $&phase_low degrees, no figure"
-end
-.endc
+* gain-boost loop broken at the gate of the booster's input device, on the f2 side
+vbprobe f2_booster f2 dc 0 ac {booster_v}
+ibprobe 0 f2_booster dc 0 ac {booster_i}
 
 .end

@@ -4,9 +4,11 @@
 // successive-approximation search of the DAC code, one step in eight cycles: the
 // integrator is reset in the first, integrates the residual in the next six, and the
 // comparator's decision, registered as dout, keeps or clears the trial bit at the end of
-// the eighth. The result stays in trim until rst_n. While en is low the sequencer waits
-// with the integrator held in reset, and a search that en interrupts runs again from its
-// first step once the circuit has been awake for three cycles.
+// the eighth. One more eight-cycle step then integrates with the kept code, with no half
+// unit, so that the residual can be read from the integrator, and busy falls at its end.
+// The result stays in trim until rst_n. While en is low the sequencer waits with the
+// integrator held in reset, and a calibration that en interrupts runs again from its first
+// step once the circuit has been awake for three cycles.
 
 module sabel_ctrl (
     input  logic       clk,
@@ -28,6 +30,7 @@ module sabel_ctrl (
   logic [1:0] awake_cycles;
   logic       cal_last;
   logic       searching;
+  logic       checking;
   logic [2:0] step;
   logic [2:0] cycle;
   logic [6:0] trial;
@@ -39,8 +42,8 @@ module sabel_ctrl (
 
   assign request = cal && !cal_last && !busy;
   assign awake = awake_cycles == 2'd3;
-  assign start = en && awake && !searching && (busy || request);
-  assign decide = searching && cycle == 3'd7;
+  assign start = en && awake && !searching && !checking && (busy || request);
+  assign decide = (searching || checking) && cycle == 3'd7;
   assign probe = MIDDLE >> step;
   assign kept = dout ? trial : trial & ~probe;
 
@@ -51,6 +54,7 @@ module sabel_ctrl (
       cal_last <= 1'b0;
       busy <= 1'b0;
       searching <= 1'b0;
+      checking <= 1'b0;
       step <= 3'd0;
       cycle <= 3'd0;
       trial <= 7'd0;
@@ -61,10 +65,11 @@ module sabel_ctrl (
       if (request)
         busy <= 1'b1;
 
-      // A search cut short by en is dropped, so the next one starts from the top.
+      // A calibration cut short by en is dropped, so the next one starts from the top.
       if (!en) begin
         awake_cycles <= 2'd0;
         searching <= 1'b0;
+        checking <= 1'b0;
         settling <= 1'b0;
       end else begin
         if (!awake)
@@ -81,13 +86,19 @@ module sabel_ctrl (
           if (decide) begin
             if (step == 3'd6) begin
               searching <= 1'b0;
-              busy <= 1'b0;
+              checking <= 1'b1;
               trim <= {~kept[6], kept[5:0]};
-              settling <= 1'b1;
             end else begin
               step <= step + 3'd1;
               trial <= kept | (probe >> 1);
             end
+          end
+        end else if (checking) begin
+          cycle <= cycle + 3'd1;
+          if (decide) begin
+            checking <= 1'b0;
+            busy <= 1'b0;
+            settling <= 1'b1;
           end
         end
       end
@@ -105,7 +116,8 @@ module sabel_ctrl (
   // Outputs
   assign code = searching ? {~trial[6], trial[5:0]} : trim;
   assign half = searching;
-  assign cq_en = !searching;
-  assign int_rst = !rst_n || !en || awake_cycles < 2'd2 || (searching && cycle == 3'd0) || settling;
+  assign cq_en = !searching && !checking;
+  assign int_rst = !rst_n || !en || awake_cycles < 2'd2 || ((searching || checking) && cycle == 3'd0) ||
+      settling;
 
 endmodule

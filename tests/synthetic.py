@@ -64,12 +64,12 @@ def conversion_record(bits, supply=SUPPLY):
     return time, clk, dout
 
 
-def calibration_record(residual_f, kept, ci=5e-12, vdda=SUPPLY, end_edge=60, after=4):
-    """time, clk, busy, out and code0 around a search that ends at rising edge end_edge.
+def calibration_record(residual_f, ci=5e-12, vdda=SUPPLY, end_edge=64, after=4):
+    """time, clk, busy and out around a calibration whose check step ends at edge end_edge.
 
-    In the last step the integrator is reset in cycle 1 and moves by
+    In the check step the integrator is reset in cycle 1 and moves by
     residual_f * vdda / ci in the phase 2 of each later cycle. busy falls 2 ns after
-    edge end_edge, where code0 takes the kept bit.
+    edge end_edge.
     """
     cycles = end_edge + after
     first = end_edge - 8
@@ -91,10 +91,21 @@ def calibration_record(residual_f, kept, ci=5e-12, vdda=SUPPLY, end_edge=60, aft
     out = piecewise(out_v, out_t, ramp=100e-9)
 
     busy = piecewise([vdda, 0.0], [0.0, rise_time(end_edge) + 2e-9])
-    code0 = piecewise([0.0, vdda * kept], [0.0, rise_time(end_edge) + 2e-9])
-    time, (clk, busy, out, code0) = merge(rise_time(cycles) - 0.2e-6, clock(cycles, vdda),
-                                          busy, out, code0)
-    return time, clk, busy, out, code0
+    time, (clk, busy, out) = merge(rise_time(cycles) - 0.2e-6, clock(cycles, vdda), busy, out)
+    return time, clk, busy, out
+
+
+def search_residual(offset, unit, half, half_sign=1):
+    """Offset left after an ideal seven-step search, all in the same unit.
+
+    The DAC's unit and half unit are the ones in the circuit, which may differ from their
+    replicas. half_sign of -1 drives the half unit on the wrong phase, so it subtracts.
+    """
+    code = -64
+    for trial in range(-64, 64):
+        if offset + half_sign * half - trial * unit > 0:
+            code = trial
+    return offset - code * unit
 
 
 def detail_record(cycles, moves, kicks, supply=SUPPLY):
@@ -188,13 +199,12 @@ def write_cases(folder):
         "cq_pf = 5.000000e-01\n"
         "vdda_v = 1.200000e+00\n")
 
-    # Calibration: residual of the last step +25 fF with the last bit kept, so
-    # 25 - 15.625 = 9.375 fF is left.
-    time, clk, busy, out, code0 = calibration_record(25e-15, 1)
+    # Calibration: the check step shows 9.375 fF left
+    time, clk, busy, out = calibration_record(9.375e-15)
     case = folder / "post_calibration"
     case.mkdir(parents=True, exist_ok=True)
-    write_wrdata(case / "waves.txt", ["time", "v(clk)", "v(busy)", "v(out)", "v(code0)"],
-                 [time, clk, busy, out, code0])
+    write_wrdata(case / "waves.txt", ["time", "v(clk)", "v(busy)", "v(out)"],
+                 [time, clk, busy, out])
     (case / "run.log").write_text(
         "ci_pf = 5\n"
         "vdda_v = 1.2\n"

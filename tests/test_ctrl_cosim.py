@@ -14,16 +14,18 @@ DECK = ROOT / "tests" / "cases" / "ctrl_cosim.spice"
 WRAPPER = ROOT / "spice" / "sabel_ctrl_cosim.spice"
 PROGRAM = ROOT / "build" / "rtl" / "sabel_ctrl.vvp"
 SUPPLY = 1.2
-SIMULATED_US = 73
+SIMULATED_US = 81
 
 # Rising clk edges at 0.5 us + k us. en and cal rise after the falling edge at 3 us, so
 # the search starts at 6.5 us and its steps at 6.5 + 8 s us. The deck's comparator
-# decides 1 0 1 1 0 0 1, which gives these trial codes and the kept code 25.
+# decides 1 0 1 1 0 0 1, which gives these trial codes and the kept code 25. The check step
+# with the kept code follows from 62.5 us, and busy falls at its end.
 STEP_CODES = [0, 32, 16, 24, 28, 26, 25]
 FINAL_CODE = 25
 SEARCH_START = 6.5
 SEARCH_END = 62.5
-EN_LOW = (66.02, 70.02)
+CHECK_END = 70.5
+EN_LOW = (74.02, 78.02)
 
 
 @pytest.fixture(scope="module")
@@ -111,29 +113,36 @@ def test_search_step(cosim, step):
         assert number(cosim, "trim", start + cycle + 0.25) == 0
 
 
-def test_search_end(cosim):
-    assert state(cosim, SEARCH_END - 0.25)["busy"] == 1
-    assert state(cosim, SEARCH_END + 0.25) == {"busy": 0, "half": 0, "cq_en": 1, "int_rst": 1}
-    assert state(cosim, SEARCH_END + 1.25) == {"busy": 0, "half": 0, "cq_en": 1, "int_rst": 0}
-    for at in (SEARCH_END + 0.25, SEARCH_END + 3.25):
+def test_search_end_and_check_step(cosim):
+    assert state(cosim, SEARCH_END - 0.25)["half"] == 1
+    assert state(cosim, SEARCH_END + 0.25) == {"busy": 1, "half": 0, "cq_en": 0, "int_rst": 1}
+    for cycle in range(1, 8):
+        assert state(cosim, SEARCH_END + cycle + 0.25) == \
+            {"busy": 1, "half": 0, "cq_en": 0, "int_rst": 0}
+    for at in (SEARCH_END + 0.25, SEARCH_END + 7.25):
+        assert number(cosim, "trim", at) == FINAL_CODE
+        assert number(cosim, "code", at) == FINAL_CODE
+    assert state(cosim, CHECK_END + 0.25) == {"busy": 0, "half": 0, "cq_en": 1, "int_rst": 1}
+    assert state(cosim, CHECK_END + 1.25) == {"busy": 0, "half": 0, "cq_en": 1, "int_rst": 0}
+    for at in (CHECK_END + 0.25, CHECK_END + 3.25):
         assert number(cosim, "trim", at) == FINAL_CODE
         assert number(cosim, "code", at) == FINAL_CODE
 
 
 def test_en_low_and_wake_up_keep_the_trim(cosim):
-    for at in (66.75, 67.75, 69.75):
+    for at in (74.75, 75.75, 77.75):
         assert state(cosim, at) == {"busy": 0, "half": 0, "cq_en": 1, "int_rst": 1}
         assert number(cosim, "trim", at) == FINAL_CODE
-    assert state(cosim, 70.75)["int_rst"] == 1
-    assert state(cosim, 71.75)["int_rst"] == 0
-    assert number(cosim, "trim", 72.75) == FINAL_CODE
-    assert number(cosim, "code", 72.75) == FINAL_CODE
+    assert state(cosim, 78.75)["int_rst"] == 1
+    assert state(cosim, 79.75)["int_rst"] == 0
+    assert number(cosim, "trim", 80.75) == FINAL_CODE
+    assert number(cosim, "code", 80.75) == FINAL_CODE
 
 
 def test_dout_takes_bit_at_falling_edges(cosim):
     held = None
     checked = 0
-    for fall in range(4, 73):
+    for fall in range(4, 81):
         bit = level(cosim, "bit", fall - 0.1)
         before = level(cosim, "dout", fall - 0.05)
         after = level(cosim, "dout", fall + 0.25)

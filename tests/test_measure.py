@@ -5,7 +5,8 @@ from sabel.measure import (calibration_residual_ff, conversion_error_pct, conver
                            plate_move_mv, strobe_step_mv,
                            ideal_density, wake_up_us)
 from sabel.waves import WaveformError, sample_bits
-from synthetic import calibration_record, conversion_record, detail_record, repeating_bit
+from synthetic import (calibration_record, conversion_record, detail_record, repeating_bit,
+                       search_residual)
 
 # Conversion
 
@@ -109,53 +110,69 @@ def test_bits_must_be_zero_or_one():
 # Calibration
 
 CI = 5e-12
-CHALF = 15.625e-15
-CUNIT = 31.25e-15
+UNIT = 31.25e-15
+HALF = 15.625e-15
+LIMIT_FF = 40
 
 
-def residual(record, ci=CI, chalf=CHALF, cunit=CUNIT, vdda=1.2):
-    return calibration_residual_ff(*record, ci, chalf, cunit, vdda)
+def residual(record, ci=CI, vdda=1.2):
+    return calibration_residual_ff(*record, ci, vdda)
 
 
-@pytest.mark.parametrize("offset_ff, kept, expected", [
-    (20, 1, 4.375),      # 20 - 15.625
-    (20, 0, 35.625),     # 20 - 15.625 + 31.25
-    (-20, 1, 35.625),    # |-20 - 15.625|
-    (-20, 0, 4.375),
-    (40, 1, 24.375),
-    (10, 1, 5.625),
-])
-def test_residual_known_answers(offset_ff, kept, expected):
-    assert residual(calibration_record(offset_ff * 1e-15, kept)) == \
-        pytest.approx(expected, abs=1e-6)
+@pytest.mark.parametrize("residual_ff", [4.375, -4.375, 35.625, -20.0, 1.0])
+def test_residual_known_answers(residual_ff):
+    assert residual(calibration_record(residual_ff * 1e-15)) == \
+        pytest.approx(abs(residual_ff), abs=1e-6)
 
 
 def test_residual_scales_with_ci_and_vdda():
-    record = calibration_record(20e-15, 1)
-    # the same swing read with twice CI is twice the residual: 40 - 15.625
-    assert residual(record, ci=2 * CI) == pytest.approx(24.375, abs=1e-6)
+    record = calibration_record(20e-15)
+    assert residual(record, ci=2 * CI) == pytest.approx(40.0, abs=1e-6)
     # a swing made at 2.4 V reads as 20 fF at 2.4 V and as 40 fF at 1.2 V
-    record = calibration_record(20e-15, 1, vdda=2.4)
-    assert residual(record, vdda=2.4) == pytest.approx(4.375, abs=1e-6)
-    assert residual(record, vdda=1.2) == pytest.approx(24.375, abs=1e-6)
+    record = calibration_record(20e-15, vdda=2.4)
+    assert residual(record, vdda=2.4) == pytest.approx(20.0, abs=1e-6)
+    assert residual(record, vdda=1.2) == pytest.approx(40.0, abs=1e-6)
 
 
-def test_residual_uses_its_own_half_and_unit():
-    record = calibration_record(20e-15, 0)
-    assert residual(record, chalf=15e-15) == pytest.approx(36.25, abs=1e-6)
-    assert residual(record, cunit=30e-15) == pytest.approx(34.375, abs=1e-6)
+def test_residual_reads_the_check_step_only():
+    # the search steps before it swing by 0.1 V a cycle, which would read as 70 fF
+    record = calibration_record(12e-15, end_edge=72)
+    assert residual(record) == pytest.approx(12.0, abs=1e-6)
 
 
-def test_residual_fails_without_a_search_end():
-    time, clk, busy, out, code0 = calibration_record(20e-15, 1)
+def test_wrong_phase_half_unit_fails_the_limit():
+    # driven like CR, the half unit makes the search keep one code too few
+    left = search_residual(47 * UNIT + 45e-15, UNIT, HALF, half_sign=-1)
+    assert left == pytest.approx(45e-15)
+    assert search_residual(47 * UNIT + 45e-15, UNIT, HALF) == pytest.approx(45e-15 - UNIT)
+    reading = residual(calibration_record(left))
+    assert reading == pytest.approx(45.0, abs=1e-6)
+    assert reading > LIMIT_FF
+
+
+def test_dac_unit_twice_its_replica_reads_what_the_circuit_leaves():
+    # a unit of 62.5 fF where the replica says 31.25 fF: the check step still shows
+    # the true offset left, here 1.55 pF - 25 * 62.5 fF
+    left = search_residual(1.55e-12, 2 * UNIT, 2 * HALF)
+    assert left == pytest.approx(-12.5e-15)
+    assert residual(calibration_record(left)) == pytest.approx(12.5, abs=1e-6)
+    # beyond the doubled range the search clips at code 63 and leaves 1.0625 pF
+    left = search_residual(5.0e-12, 2 * UNIT, 2 * HALF)
+    assert left == pytest.approx(5.0e-12 - 63 * 2 * UNIT)
+    reading = residual(calibration_record(left, ci=500e-12), ci=500e-12)
+    assert reading == pytest.approx(1062.5, rel=1e-6)
+    assert reading > LIMIT_FF
+
+
+def test_residual_fails_without_a_calibration_end():
+    time, clk, busy, out = calibration_record(20e-15)
     with pytest.raises(WaveformError, match="never falls"):
-        residual((time, clk, np.full_like(busy, 1.2), out, code0))
-    end = 60.8e-6
-    keep = time < end
-    with pytest.raises(WaveformError, match="before the kept code"):
-        residual((time[keep], clk[keep], busy[keep], out[keep], code0[keep]))
-    with pytest.raises(WaveformError, match="between logic levels"):
-        residual((time, clk, busy, out, np.full_like(code0, 0.6)))
+        residual((time, clk, np.full_like(busy, 1.2), out))
+    keep = time > 57.499e-6
+    with pytest.raises(WaveformError, match="starts after the check step"):
+        residual((time[keep], clk[keep], busy[keep], out[keep]))
+    with pytest.raises(WaveformError, match="must both be positive"):
+        residual((time, clk, busy, out), ci=0)
 
 
 # CQ's plate and the strobe step

@@ -40,7 +40,7 @@ def test_calibration_case():
 @pytest.mark.parametrize("mode, case, message", [
     ("conversion", "post_truncated", "2 values where the header names 7"),
     ("conversion", "post_garbled_log", "cdiff_pf is '5.0e-02pF', not a number"),
-    ("calibration", "post_conversion", "no line for ci_pf, cu_ff, chalf_ff"),
+    ("calibration", "post_conversion", "no line for ci_pf"),
     ("conversion", "post_calibration", "no line for t_en_us, cdiff_pf, cq_pf"),
     ("noise", "post_conversion", "unknown bench 'noise'"),
 ])
@@ -70,9 +70,9 @@ def test_missing_files_fail(tmp_path):
 def test_missing_column_fails(tmp_path):
     folder = copy_case(tmp_path, "post_calibration")
     waves = folder / "waves.txt"
-    waves.write_text(waves.read_text().replace("v(code0)", "v(code1)", 1))
+    waves.write_text(waves.read_text().replace("v(out)", "v(sum)", 1))
     result = post("calibration", folder)
-    assert result.returncode == 1 and "column v(code0) missing" in result.stderr
+    assert result.returncode == 1 and "column v(out) missing" in result.stderr
 
 
 def test_conflicting_log_values_fail(tmp_path):

@@ -9,8 +9,6 @@ C {ipin.sym} -640 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} -640 -260 0 0 {name=p2 lab=en}
 C {opin.sym} -640 -220 0 0 {name=p3 lab=p1}
 C {opin.sym} -640 -180 0 0 {name=p4 lab=p1_n}
-C {opin.sym} -640 -140 0 0 {name=p5 lab=p1d}
-C {opin.sym} -640 -100 0 0 {name=p6 lab=p1d_n}
 C {opin.sym} -640 -60 0 0 {name=p7 lab=p2}
 C {opin.sym} -640 -20 0 0 {name=p8 lab=p2_n}
 C {opin.sym} -640 20 0 0 {name=p9 lab=p2d}
@@ -195,55 +193,7 @@ C {lab_pin.sym} 4340 670 0 1 {name=l125 lab=p1d_g}
 C {lab_pin.sym} 4340 730 0 1 {name=l126 lab=vssa}
 C {lab_pin.sym} 4340 700 0 1 {name=l127 lab=vssa}
 T {receiving inverter, switches near mid-rail} 4395 675 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 600 0 0 {name=MP1DHP l=0.25u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4780 600 0 0 {name=l128 lab=p1d_g}
-C {lab_pin.sym} 4820 570 0 1 {name=l129 lab=vdda}
-C {lab_pin.sym} 4820 630 0 1 {name=l130 lab=p1d_h}
-C {lab_pin.sym} 4820 600 0 1 {name=l131 lab=vdda}
-T {pmos at L=0.25u leaks a sixth of a minimum-length one} 4875 575 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 700 0 0 {name=MP1DHN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4780 700 0 0 {name=l132 lab=p1d_g}
-C {lab_pin.sym} 4820 670 0 1 {name=l133 lab=p1d_h}
-C {lab_pin.sym} 4820 730 0 1 {name=l134 lab=vssa}
-C {lab_pin.sym} 4820 700 0 1 {name=l135 lab=vssa}
-T {first stage, a third of the driver} 4875 675 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5280 600 0 0 {name=MP1DAP l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5260 600 0 0 {name=l136 lab=p1d_h}
-C {lab_pin.sym} 5300 570 0 1 {name=l137 lab=vdda}
-C {lab_pin.sym} 5300 630 0 1 {name=l138 lab=p1d}
-C {lab_pin.sym} 5300 600 0 1 {name=l139 lab=vdda}
-T {driver pmos: edge under 2 ns at the slow corner, L=0.25u for leakage} 5355 575 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5280 700 0 0 {name=MP1DAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5260 700 0 0 {name=l140 lab=p1d_h}
-C {lab_pin.sym} 5300 670 0 1 {name=l141 lab=p1d}
-C {lab_pin.sym} 5300 730 0 1 {name=l142 lab=vssa}
-C {lab_pin.sym} 5300 700 0 1 {name=l143 lab=vssa}
-T {driver nmos: as p1} 5355 675 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5760 600 0 0 {name=MP1DKP l=0.25u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5740 600 0 0 {name=l144 lab=p1d_h}
-C {lab_pin.sym} 5780 570 0 1 {name=l145 lab=vdda}
-C {lab_pin.sym} 5780 630 0 1 {name=l146 lab=p1d_k}
-C {lab_pin.sym} 5780 600 0 1 {name=l147 lab=vdda}
-T {pmos at L=0.25u leaks a sixth of a minimum-length one} 5835 575 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5760 700 0 0 {name=MP1DKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5740 700 0 0 {name=l148 lab=p1d_h}
-C {lab_pin.sym} 5780 670 0 1 {name=l149 lab=p1d_k}
-C {lab_pin.sym} 5780 730 0 1 {name=l150 lab=vssa}
-C {lab_pin.sym} 5780 700 0 1 {name=l151 lab=vssa}
-T {first stage of the complement} 5835 675 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6240 600 0 0 {name=MP1DBP l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6220 600 0 0 {name=l152 lab=p1d_k}
-C {lab_pin.sym} 6260 570 0 1 {name=l153 lab=vdda}
-C {lab_pin.sym} 6260 630 0 1 {name=l154 lab=p1d_n}
-C {lab_pin.sym} 6260 600 0 1 {name=l155 lab=vdda}
-T {driver pmos: as the true output} 6315 575 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6240 700 0 0 {name=MP1DBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6220 700 0 0 {name=l156 lab=p1d_k}
-C {lab_pin.sym} 6260 670 0 1 {name=l157 lab=p1d_n}
-C {lab_pin.sym} 6260 730 0 1 {name=l158 lab=vssa}
-C {lab_pin.sym} 6260 700 0 1 {name=l159 lab=vssa}
-T {driver nmos: as p1} 6315 675 0 0 0.15 0.15 {}
-T {Phase 2: clk low, after p1d has fallen, ended by the delayed strobe} 0 1100 0 0 0.25 0.25 {}
+T {Phase 2: clk low, after the delayed phase 1 has fallen, ended by the delayed strobe} 0 1100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MG2PA1 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l160 lab=c}
 C {lab_pin.sym} 20 1170 0 1 {name=l161 lab=vdda}
@@ -627,14 +577,6 @@ C {sg13g2_pr/cap_cpara.sym} 320 3050 0 0 {name=CWP1N model=cparasitic C=50f spic
 C {lab_pin.sym} 320 3020 0 1 {name=l398 lab=p1_n}
 C {lab_pin.sym} 320 3080 0 1 {name=l399 lab=vssa}
 T {line estimate} 395 3025 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 640 3050 0 0 {name=CWP1D model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 640 3020 0 1 {name=l400 lab=p1d}
-C {lab_pin.sym} 640 3080 0 1 {name=l401 lab=vssa}
-T {line estimate} 715 3025 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 3050 0 0 {name=CWP1DN model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 960 3020 0 1 {name=l402 lab=p1d_n}
-C {lab_pin.sym} 960 3080 0 1 {name=l403 lab=vssa}
-T {line estimate} 1035 3025 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1280 3050 0 0 {name=CWP2 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 1280 3020 0 1 {name=l404 lab=p2}
 C {lab_pin.sym} 1280 3080 0 1 {name=l405 lab=vssa}

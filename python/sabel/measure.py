@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .waves import WaveformError, falling_edges, logic_levels, rising_edges, sample_bits
+from .waves import WaveformError, falling_edges, rising_edges, sample_bits
 
 WINDOW = 128
 CONVERSION_LIMIT_PCT = 1.5
@@ -82,20 +82,22 @@ def conversion_figures(time, clk, dout, supply, t_en, cdiff, cq):
     yield "wake_us", wake_up_us(bits, edges, t_en, ideal)
 
 
-def calibration_residual_ff(time, clk, busy, out, code0, ci, chalf, cunit, vdda):
-    """Magnitude of the offset left after trim, in fF.
+def calibration_residual_ff(time, clk, busy, out, ci, vdda):
+    """Magnitude of the offset left after trim, in fF, read from the check step.
 
-    ci, chalf and cunit are in F, vdda in V. The last search step is the eight cycles
-    that end at the rising clk edge where busy falls. The integrator output is taken 5 ns
-    before the edges that end that step's cycles 1 and 7.
+    ci is in F and vdda in V. The check step is the eight cycles that end at the rising
+    clk edge where busy falls: the integrator is reset in its first cycle and integrates
+    CS - CR - DAC with the kept code, no half unit and CQ still, in the next six. The
+    integrator output is taken 5 ns before the edges that end cycles 1 and 7, and the
+    residual is its swing times CI / (6 VDDA).
     """
-    if not (ci > 0 and chalf > 0 and cunit > 0 and vdda > 0):
-        raise WaveformError("CI, Chalf, Cunit and VDDA must all be positive")
+    if not (ci > 0 and vdda > 0):
+        raise WaveformError("CI and VDDA must both be positive")
     time = np.asarray(time, dtype=float)
     threshold = vdda / 2
     falls = falling_edges(time, busy, threshold, 0.1 * vdda)
     if len(falls) == 0:
-        raise WaveformError("busy never falls, so no search ended in the record")
+        raise WaveformError("busy never falls, so no calibration ended in the record")
     busy_fall = falls[-1]
 
     edges = rising_edges(time, clk, threshold, 0.1 * vdda)
@@ -109,23 +111,15 @@ def calibration_residual_ff(time, clk, busy, out, code0, ci, chalf, cunit, vdda)
             "not just after it")
     if len(ending) < 8:
         raise WaveformError("fewer than eight clk edges before busy falls")
-    period = np.median(np.diff(edges))
     cycle1_end = ending[-8]
     cycle7_end = ending[-2]
     if time[0] > cycle1_end - SAMPLE_BEFORE_EDGE:
-        raise WaveformError("the record starts after the last search step")
-
-    later = edges[edges > busy_fall]
-    if len(later) == 0 or time[-1] < busy_fall + period / 2:
-        raise WaveformError("the record ends before the kept code can be read")
-    last_bit = int(logic_levels(time, code0, [busy_fall + period / 2], vdda)[0])
+        raise WaveformError("the record starts after the check step")
 
     before = np.interp([cycle1_end - SAMPLE_BEFORE_EDGE, cycle7_end - SAMPLE_BEFORE_EDGE],
                        time, out)
     swing = before[1] - before[0]
-    residual = swing * ci / (6 * vdda)
-    left = residual - chalf if last_bit else residual - chalf + cunit
-    return abs(left) * 1e15
+    return abs(swing) * ci / (6 * vdda) * 1e15
 
 
 def _strobe_edges(time, strobe, vdda, start):

@@ -16,8 +16,7 @@ NEEDS = {
     "conversion": (("t_en_us", "cdiff_pf", "cq_pf", "vdda_v"), ("v(clk)", "v(dout)")),
     "conversion_detail": ((), ("v(xdut.strobe)", "v(xdut.p2)", "v(xdut.xfe.qplate)",
                                "v(xdut.out)")),
-    "calibration": (("ci_pf", "vdda_v", "cu_ff", "chalf_ff"),
-                    ("v(clk)", "v(busy)", "v(out)", "v(code0)")),
+    "calibration": (("ci_pf", "vdda_v"), ("v(clk)", "v(busy)", "v(out)")),
 }
 
 
@@ -76,9 +75,8 @@ def figures(mode, folder):
             values["vdda_v"], start)
         return
     yield "residual_ff", calibration_residual_ff(
-        waves["time"], waves["v(clk)"], waves["v(busy)"], waves["v(out)"], waves["v(code0)"],
-        values["ci_pf"] * 1e-12, values["chalf_ff"] * 1e-15, values["cu_ff"] * 1e-15,
-        values["vdda_v"])
+        waves["time"], waves["v(clk)"], waves["v(busy)"], waves["v(out)"],
+        values["ci_pf"] * 1e-12, values["vdda_v"])
 
 
 def main(argv):

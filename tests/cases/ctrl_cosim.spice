@@ -1,4 +1,4 @@
-* sabel_ctrl_cosim in ngspice: reset, a search with a fixed comparator pattern, en low and wake-up
+* sabel_ctrl_cosim in ngspice: reset, a calibration with a fixed comparator pattern, en low and wake-up
 
 .param vddd=1.2
 .lib cornerMOSlv.lib mos_tt
@@ -12,7 +12,7 @@ vdd vddd 0 {vddd}
 * Rising clk edges at 0.5 us + k us. en, cal and rst_n move 20 ns after falling edges.
 vclk clk_s 0 pulse(1.2 0 0.5u 2n 2n 498n 1u)
 vrst rst_s 0 pwl(0 1.2 2.02u 1.2 2.022u 0)
-ven en_s 0 pwl(0 1.2 3.02u 1.2 3.022u 0 66.02u 0 66.022u 1.2 70.02u 1.2 70.022u 0)
+ven en_s 0 pwl(0 1.2 3.02u 1.2 3.022u 0 74.02u 0 74.022u 1.2 78.02u 1.2 78.022u 0)
 vcal cal_s 0 pwl(0 1.2 3.02u 1.2 3.022u 0 5.02u 0 5.022u 1.2)
 rclk clk_s clk_n 200
 rrst rst_s rst_n_n 200
@@ -66,7 +66,7 @@ ccq_en cq_en 0 5f
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 5n 73u
+tran 5n 81u
 wrdata waves.txt v(clk) v(bit) v(en) v(dout) v(busy) v(half) v(int_rst) v(cq_en)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)

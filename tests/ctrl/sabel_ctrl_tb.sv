@@ -102,7 +102,7 @@ module sabel_ctrl_tb;
 
   bit watching = 1'b0;
   logic [6:0] last_trim = 7'd0;
-  logic last_busy = 1'b0;
+  logic last_half = 1'b0;
 
   task automatic check_invariants(input bit after_rising_edge);
     string problem;
@@ -112,18 +112,20 @@ module sabel_ctrl_tb;
       problem = "unknown output";
     end else if ((!en || !rst_n) && !int_rst)
       problem = "int_rst low while en or rst_n is low";
-    else if (half === cq_en)
-      problem = "half equal to cq_en";
+    else if (half && cq_en)
+      problem = "half unit driven while CQ moves";
+    else if (!cq_en && !busy)
+      problem = "CQ held still without busy";
     else if (!half && code !== trim)
       problem = "code differs from trim outside a search";
     else if (!busy && half)
       problem = "search without busy";
-    else if (after_rising_edge && trim !== last_trim && !(last_busy && !busy))
+    else if (after_rising_edge && trim !== last_trim && !(last_half && !half && busy))
       problem = "trim changed other than at the end of a search";
     check(problem == "", $sformatf("invariant, %s (%s)", problem, state_text()));
     if (after_rising_edge) begin
       last_trim = trim;
-      last_busy = busy;
+      last_half = half;
     end
   endtask
 
@@ -141,7 +143,7 @@ module sabel_ctrl_tb;
 
   always @(negedge rst_n) begin
     last_trim = 7'd0;
-    last_busy = 1'b0;
+    last_half = 1'b0;
   end
 
   // Host steps
@@ -162,8 +164,9 @@ module sabel_ctrl_tb;
 
   // Starts at the sample point of the cycle that begins at the rising edge after the
   // request or the wake-up. It checks every cycle before the search (`lead` of them, the
-  // first a wake-up cycle when wake is set) and of the search. With abort_at set, en
-  // falls in that search cycle and the task returns after the edge that follows.
+  // first a wake-up cycle when wake is set), of the search and of the check step that
+  // follows it. With abort_at set, en falls in that cycle (1 to 64) and the task returns
+  // after the edge that follows.
   task automatic follow_search(input real target, input int lead, input bit wake,
                                input int abort_at, input string name);
     logic [6:0] trim_before;
@@ -184,24 +187,30 @@ module sabel_ctrl_tb;
       cycles(1);
     end
 
-    for (int n = 1; n <= 56 && !aborted; n++) begin
+    for (int n = 1; n <= 64 && !aborted; n++) begin
       step_number = (n - 1) / 8;
       cycle_number = (n - 1) % 8 + 1;
-      check(state_is(1'b1, 1'b1, 1'b0, cycle_number == 1, trial ^ MIDDLE, trim_before),
-            $sformatf("%s, step_number %0d cycle_number %0d expects code %0d (%s)", name, step_number + 1, cycle_number,
-                      $signed(trial ^ MIDDLE), state_text()));
+      if (n <= 56)
+        check(state_is(1'b1, 1'b1, 1'b0, cycle_number == 1, trial ^ MIDDLE, trim_before),
+              $sformatf("%s, step_number %0d cycle_number %0d expects code %0d (%s)", name,
+                        step_number + 1, cycle_number, $signed(trial ^ MIDDLE), state_text()));
+      else
+        check(state_is(1'b1, 1'b0, 1'b0, cycle_number == 1, trial ^ MIDDLE, trial ^ MIDDLE) &&
+                  $signed(trim) == expected_code(target),
+              $sformatf("%s, check step cycle_number %0d with trim %0d and no half unit (%s)",
+                        name, cycle_number, expected_code(target), state_text()));
 
       @(negedge clk);
       #5;
       if (n == abort_at) begin
         en = 1'b0;
         #1;
-        check(int_rst === 1'b1 && busy === 1'b1 && half === 1'b1,
+        check(int_rst === 1'b1 && busy === 1'b1 && half === (n <= 56),
               $sformatf("%s, int_rst at once when en falls (%s)", name, state_text()));
       end
       #244;
 
-      if (cycle_number == 8) begin
+      if (cycle_number == 8 && n <= 56) begin
         bit_value = decision(target, trial ^ MIDDLE, 1'b1);
         check(dout === bit_value, $sformatf("%s, step_number %0d decision registered as dout (%s)",
                                             name, step_number + 1, state_text()));
@@ -210,13 +219,20 @@ module sabel_ctrl_tb;
         if (step_number < 6)
           trial[5-step_number] = 1'b1;
       end
+      if (n == 64) begin
+        bit_value = decision(target, trial ^ MIDDLE, 1'b0);
+        check(dout === bit_value,
+              $sformatf("%s, check step's decision registered as dout (%s)", name, state_text()));
+      end
 
       cycles(1);
       if (n == abort_at) begin
         aborted = 1'b1;
-        check(state_is(1'b1, 1'b0, 1'b1, 1'b1, trim_before, trim_before),
-              $sformatf("%s, search dropped after en fell in cycle_number %0d (%s)", name, n,
-                        state_text()));
+        check(busy === 1'b1 && half === 1'b0 && cq_en === 1'b1 && int_rst === 1'b1 &&
+                  code === trim &&
+                  trim === (n <= 56 ? trim_before : 7'(expected_code(target))),
+              $sformatf("%s, calibration dropped after en fell in cycle_number %0d (%s)", name,
+                        n, state_text()));
       end
     end
 
@@ -235,11 +251,12 @@ module sabel_ctrl_tb;
 
   real search_offsets[] = '{48.0, -54.4, 1.6, -0.4, 0.0, -63.4, -63.6, -64.4, -70.0, 62.4,
                             62.6, 63.4, 70.0, 15.2, -15.2};
-  real abort_offsets[] = '{48.0, -54.4, 1.6, -0.4, 30.7, 62.6, -63.6, 48.0};
-  int abort_cycles[] = '{15, 3, 12, 16, 8, 50, 56, 1};
+  real abort_offsets[] = '{48.0, -54.4, 1.6, -0.4, 30.7, 62.6, -63.6, 48.0, 20.2, -33.6, 9.4};
+  int abort_cycles[] = '{15, 3, 12, 16, 8, 50, 56, 1, 57, 60, 64};
 
   initial begin
     logic [6:0] kept_trim;
+    logic [6:0] start_trim;
     logic held_dout;
     logic expected_dout;
     int differing;
@@ -397,13 +414,14 @@ module sabel_ctrl_tb;
 
     // en falling during a search drops it, and all seven steps run after wake-up
     foreach (abort_offsets[i]) begin
-      kept_trim = trim;
+      start_trim = trim;
       host_step();
       cal = 1'b1;
       cycles(1);
       follow_search(abort_offsets[i], 0, 1'b0, abort_cycles[i],
                     $sformatf("search %0.2f cut in cycle %0d", abort_offsets[i],
                               abort_cycles[i]));
+      kept_trim = trim;
       host_step();
       cal = 1'b0;
       for (int n = 1; n <= 5; n++) begin
@@ -421,7 +439,7 @@ module sabel_ctrl_tb;
       cycles(1);
       follow_search(abort_offsets[i], 3, 1'b1, 0,
                     $sformatf("search %0.2f rerun", abort_offsets[i]));
-      check(trim !== kept_trim, "the rerun search changed the trim");
+      check(trim !== start_trim, "the rerun search changed the trim");
     end
 
     // dout on the falling edge
