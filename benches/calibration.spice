@@ -9,6 +9,8 @@ Sabel calibration bench
 
 .control
 save v(clk) v(busy) v(vdda) v(xdut.out) i(vrcu) i(vrch) i(vrci)
+* ngspice sets trtol to 1 when a circuit holds XSPICE devices
+set xtrtol=7
 tran 1n 76u 0 50n
 
 * corner values of CI, the unit and the half unit from their replicas

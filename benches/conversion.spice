@@ -9,7 +9,9 @@ Sabel conversion bench
 .control
 save v(clk) v(dout) v(en) v(vdda) v(vddd) v(par_cdiff) v(par_ten)
 + i(vdda) i(vddd) i(vref) i(vrcq) i(vrci)
-+ v(xdut.xfe.qplate) v(xdut.strobe) v(xdut.p2) v(xdut.out)
++ v(xdut.xfe.qplate) v(xdut.strobe) v(xdut.p2) v(xdut.out) v(xdut.samp)
+* ngspice sets trtol to 1 when a circuit holds XSPICE devices
+set xtrtol=7
 tran 1n 137u 0 50n
 
 * corner values of CQ and CI from their replicas
@@ -35,5 +37,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 wrdata waves.txt v(clk) v(dout) v(en) v(xdut.xfe.qplate) v(xdut.strobe) v(xdut.p2) v(xdut.out)
++ v(xdut.samp)
 .endc
 .end

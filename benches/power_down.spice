@@ -9,6 +9,8 @@ Sabel power-down bench
 
 .control
 save v(vdda) v(en) i(vdda) i(vref)
+* ngspice sets trtol to 1 when a circuit holds XSPICE devices
+set xtrtol=7
 tran 1n 36u 0 50n
 meas tran i_a avg i(vdda) from=25u to=35u
 meas tran i_r avg i(vref) from=25u to=35u

@@ -108,18 +108,24 @@ def search_residual(offset, unit, half, half_sign=1):
     return offset - code * unit
 
 
-def detail_record(cycles, moves, kicks, supply=SUPPLY):
-    """time, strobe, p2, qplate and out around each rising clock edge.
+def detail_record(cycles, moves, kicks, tails=None, supply=SUPPLY):
+    """time, strobe, p2, qplate, out and samp around each rising clock edge.
 
-    The strobe rises 5 ns after each clk edge and falls at the falling edge; p2 opens
-    15 ns after the clk edge and closes 10 ns after the falling edge. In cycle k, CQ's
+    samp falls 2 ns after each clk edge and rises 20 ns after the falling edge. The strobe
+    rises 5 ns after each clk edge and falls at the falling edge; p2 opens 15 ns after the
+    clk edge and closes 10 ns after the falling edge. In cycle k, CQ's
     plate moves by moves[k] V 8 ns after the clk edge (between the strobe and p2
-    opening) and comes back 100 ns later; out steps by kicks[k] V 1 ns after the strobe.
+    opening) and comes back 100 ns later; out steps by tails[k] V 50 ns before the clk
+    edge (a settling tail inside the last 100 ns of phase 2), dips by 1 mV for 1 ns as samp
+    opens (its charge injection), steps by kicks[k] V more 1 ns after the strobe, and comes
+    back 300 ns after the edge.
     """
+    tails = tails if tails is not None else [0.0] * cycles
     strobe_t, strobe_v = [0.0], [0.0]
     p2_t, p2_v = [0.0], [supply]
     plate_t, plate_v = [0.0], [0.0]
     out_t, out_v = [0.0], [supply / 2]
+    samp_t, samp_v = [0.0], [supply]
     for edge in range(cycles):
         rise = rise_time(edge)
         strobe_t += [rise + 5e-9, rise + PERIOD / 2]
@@ -128,13 +134,17 @@ def detail_record(cycles, moves, kicks, supply=SUPPLY):
         p2_v += [0.0, supply]
         plate_t += [rise + 8e-9, rise + 108e-9]
         plate_v += [moves[edge], 0.0]
-        out_t += [rise + 6e-9, rise + 300e-9]
-        out_v += [supply / 2 + kicks[edge], supply / 2]
+        samp_t += [rise + 2e-9, rise + PERIOD / 2 + 20e-9]
+        samp_v += [0.0, supply]
+        settled = supply / 2 + tails[edge]
+        out_t += [rise - 50e-9, rise + 2e-9, rise + 3e-9, rise + 6e-9, rise + 300e-9]
+        out_v += [settled, settled - 0.001, settled, settled + kicks[edge], supply / 2]
     end = rise_time(cycles) - 0.2e-6
     signals = [piecewise(strobe_v, strobe_t, 0.5e-9), piecewise(p2_v, p2_t, 0.5e-9),
-               piecewise(plate_v, plate_t, 0.5e-9), piecewise(out_v, out_t, 0.5e-9)]
-    time, (strobe, p2, plate, out) = merge(end, *signals)
-    return time, strobe, p2, plate, out
+               piecewise(plate_v, plate_t, 0.5e-9), piecewise(out_v, out_t, 0.5e-9),
+               piecewise(samp_v, samp_t, 0.5e-9)]
+    time, (strobe, p2, plate, out, samp) = merge(end, *signals)
+    return time, strobe, p2, plate, out, samp
 
 
 def delta_sigma_bits(ratio, count, start=0.0):
@@ -182,7 +192,12 @@ def write_cases(folder):
     kicks = [0.0] * 150
     kicks[100] = 0.0015
     kicks[6] = 0.009
-    detail = detail_record(150, moves, kicks)
+    # out still moves 0.3 mV in the last 100 ns of the phase 2 before edge 120, and 0.7 mV
+    # before edge 6, which is not judged, so settle_tail_mv is 0.3
+    tails = [0.0] * 150
+    tails[120] = 0.0003
+    tails[6] = 0.0007
+    detail = detail_record(150, moves, kicks, tails)
     grid = np.unique(np.concatenate([time, detail[0]]))
     grid = grid[grid <= time[-1]]
     columns = [np.interp(grid, time, clk), np.interp(grid, time, dout)]
@@ -191,7 +206,7 @@ def write_cases(folder):
     case.mkdir(parents=True, exist_ok=True)
     write_wrdata(case / "waves.txt",
                  ["time", "v(clk)", "v(dout)", "v(xdut.strobe)", "v(xdut.p2)",
-                  "v(xdut.xfe.qplate)", "v(xdut.out)"], [grid] + columns)
+                  "v(xdut.xfe.qplate)", "v(xdut.out)", "v(xdut.samp)"], [grid] + columns)
     (case / "run.log").write_text(
         "Circuit: conversion\n"
         "t_en_us = 5.000000e+00\n"

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sabel.measure import (calibration_residual_ff, conversion_error_pct, conversion_figures,
-                           plate_move_mv, strobe_step_mv,
+                           plate_move_mv, settle_tail_mv, strobe_step_mv,
                            ideal_density, wake_up_us)
 from sabel.waves import WaveformError, sample_bits
 from synthetic import (calibration_record, conversion_record, detail_record, repeating_bit,
@@ -185,16 +185,16 @@ def detail(moves, kicks):
 def test_plate_move_known_answer_and_worst_in_both_orders():
     moves = [0.0] * 10
     moves[3], moves[6] = 0.003, -0.005
-    time, strobe, p2, plate, out = detail(moves, [0.0] * 10)
+    time, strobe, p2, plate, out, samp = detail(moves, [0.0] * 10)
     assert plate_move_mv(time, strobe, p2, plate, 1.2, 0.0) == pytest.approx(5.0, abs=1e-6)
     moves[3], moves[6] = -0.005, 0.003
-    time, strobe, p2, plate, out = detail(moves, [0.0] * 10)
+    time, strobe, p2, plate, out, samp = detail(moves, [0.0] * 10)
     assert plate_move_mv(time, strobe, p2, plate, 1.2, 0.0) == pytest.approx(5.0, abs=1e-6)
 
 
 def test_plate_move_still_plate_is_zero_and_swapped_edge_is_caught():
     moves = [0.0] * 10
-    time, strobe, p2, plate, out = detail(moves, [0.0] * 10)
+    time, strobe, p2, plate, out, samp = detail(moves, [0.0] * 10)
     assert plate_move_mv(time, strobe, p2, plate, 1.2, 0.0) == pytest.approx(0.0, abs=1e-9)
     # p2 closing in place of opening lies half a period after the strobe
     with pytest.raises(WaveformError, match="not within the same phase"):
@@ -204,19 +204,39 @@ def test_plate_move_still_plate_is_zero_and_swapped_edge_is_caught():
 def test_strobe_step_known_answer_sign_and_worst():
     kicks = [0.0] * 10
     kicks[2], kicks[7] = -0.002, 0.001
-    time, strobe, p2, plate, out = detail([0.0] * 10, kicks)
+    time, strobe, p2, plate, out, samp = detail([0.0] * 10, kicks)
     assert strobe_step_mv(time, strobe, out, 1.2, 0.0) == pytest.approx(2.0, abs=1e-6)
     kicks[2], kicks[7] = 0.001, -0.002
-    time, strobe, p2, plate, out = detail([0.0] * 10, kicks)
+    time, strobe, p2, plate, out, samp = detail([0.0] * 10, kicks)
     assert strobe_step_mv(time, strobe, out, 1.2, 0.0) == pytest.approx(2.0, abs=1e-6)
     # read on the falling strobe edge the step is not seen
     assert strobe_step_mv(time, 1.2 - strobe, out, 1.2, 0.0) == pytest.approx(0.0, abs=1e-6)
 
 
+def test_settle_tail_known_answer_worst_in_both_orders_and_sign():
+    tails = [0.0] * 10
+    tails[3], tails[7] = 0.0002, -0.0005
+    time, strobe, p2, plate, out, samp = detail_record(10, [0.0] * 10, [0.0] * 10, tails)
+    assert settle_tail_mv(time, samp, out, 1.2, 0.0) == pytest.approx(0.5, abs=1e-6)
+    tails[3], tails[7] = -0.0005, 0.0002
+    time, strobe, p2, plate, out, samp = detail_record(10, [0.0] * 10, [0.0] * 10, tails)
+    assert settle_tail_mv(time, samp, out, 1.2, 0.0) == pytest.approx(0.5, abs=1e-6)
+    # the 1 mV dip as samp opens and a kick after the strobe are no tail, and cycles
+    # before start do not count
+    kicks = [0.004] * 10
+    time, strobe, p2, plate, out, samp = detail_record(10, [0.0] * 10, kicks, tails)
+    assert settle_tail_mv(time, samp, out, 1.2, 0.0) == pytest.approx(0.5, abs=1e-6)
+    assert settle_tail_mv(time, samp, out, 1.2, 5e-6) == pytest.approx(0.2, abs=1e-6)
+    # read at the strobe in place of samp, the window would hold the dip
+    assert settle_tail_mv(time, 1.2 - strobe, out, 1.2, 5e-6) == pytest.approx(1.0, abs=1e-6)
+
+
 def test_detail_figures_reject_missing_strobe():
-    time, strobe, p2, plate, out = detail([0.0] * 4, [0.0] * 4)
+    time, strobe, p2, plate, out, samp = detail([0.0] * 4, [0.0] * 4)
     flat = np.zeros_like(strobe)
     with pytest.raises(WaveformError, match="no rising strobe"):
         plate_move_mv(time, flat, p2, plate, 1.2, 0.0)
     with pytest.raises(WaveformError, match="no rising strobe"):
         strobe_step_mv(time, flat, out, 1.2, 0.0)
+    with pytest.raises(WaveformError, match="no opening of the sampling switch"):
+        settle_tail_mv(time, 1.2 + flat, out, 1.2, 0.0)

@@ -44,15 +44,15 @@ def test_copy_of_the_schematic_breaks_only_the_booster_input():
 def test_copy_finds_a_renumbered_device_on_a_continued_line():
     copy, device = booster_copy((CASES / "booster_renumbered.spice").read_text())
     assert device == "X5"
-    assert "X5 boost f2_booster bt vdda sg13_lv_pmos w=4u l=1u" in copy
+    assert "X5 bt f2_booster boost vdda sg13_lv_pmos w=4u l=1u" in copy
     # the same pattern in another cell is not touched
     assert "sabel_fe" not in copy
 
 
 def test_copy_fails_without_exactly_one_booster_input():
     text = (CASES / "booster_renumbered.spice").read_text()
-    with pytest.raises(BenchError, match="0 devices"):
-        booster_copy(text.replace("X5 boost f2 bt", "X5 boost f1 bt"))
+    with pytest.raises(BenchError, match="0 devices with gate f2"):
+        booster_copy(text.replace("X5 bt f2 boost", "X5 bt f1 boost"))
     with pytest.raises(BenchError, match="2 devices"):
         booster_copy(text.replace("X6 bd f1 bt", "X6 boost f2 bt"))
     with pytest.raises(BenchError, match="no subcircuit sabel_ota"):
@@ -67,6 +67,13 @@ def test_checked_devices_leave_out_switches_diodes_and_self_cascode_bottoms():
     for kept in ("XMIN1", "XMIN2", "XMTAIL", "XMFC1", "XMFC2", "XMPM1", "XMPM2", "XMPC1",
                  "XMPC2", "XMBA", "XMBB", "XMBL2", "XMBPC", "XMBCC", "XMBT"):
         assert kept in names
+
+
+def test_checked_devices_of_an_extraction_with_swapped_ends():
+    names = [name for name, _model in checked_devices(
+        (CASES / "booster_renumbered.spice").read_text())]
+    # X0 is the enable inverter, X1 and X3 self-cascode bottoms, X2 a diode, X7 a switch
+    assert names == ["X4", "X5", "X6"]
 
 
 def test_figures_skip_words_and_keep_numbers():

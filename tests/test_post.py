@@ -28,7 +28,8 @@ def test_conversion_case():
     result = post("conversion", CASES / "post_conversion")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == pytest.approx(
-        {"error_pct": 0.3125, "wake_us": 1.501, "cq_move_mv": 4.0, "strobe_step_mv": 1.5})
+        {"error_pct": 0.3125, "wake_us": 1.501, "cq_move_mv": 4.0, "strobe_step_mv": 1.5,
+         "settle_tail_mv": 0.3})
 
 
 def test_calibration_case():
@@ -38,7 +39,7 @@ def test_calibration_case():
 
 
 @pytest.mark.parametrize("mode, case, message", [
-    ("conversion", "post_truncated", "2 values where the header names 7"),
+    ("conversion", "post_truncated", "2 values where the header names 8"),
     ("conversion", "post_garbled_log", "cdiff_pf is '5.0e-02pF', not a number"),
     ("calibration", "post_conversion", "no line for ci_pf"),
     ("conversion", "post_calibration", "no line for t_en_us, cdiff_pf, cq_pf"),

@@ -72,10 +72,13 @@ C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=REN w=0.5u l=155u model=rppd body=vssa sp
 C {lab_pin.sym} 0 220 0 1 {name=l48 lab=en}
 C {lab_pin.sym} 0 280 0 1 {name=l49 lab=en_rc}
 T {about 80 kOhm: with 300 fF, some 15 ns at the fast corner} 75 225 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 250 0 0 {name=CEN model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 220 0 1 {name=l50 lab=en_rc}
-C {lab_pin.sym} 400 280 0 1 {name=l51 lab=vssa}
-T {300 fF} 475 225 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MCEN l=5.85u w=5.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 250 0 0 {name=l50 lab=en_rc}
+C {lab_pin.sym} 420 220 0 1 {name=l51 lab=vssa}
+C {lab_pin.sym} 420 280 0 1 {name=l51s lab=vssa}
+C {lab_pin.sym} 420 250 0 1 {name=l51b lab=vssa}
+T {nmos gate as the delay capacitor, about 300 fF;
+en_rc rests low with en low, so no oxide voltage then} 475 225 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MIENP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l52 lab=en_rc}
 C {lab_pin.sym} 820 170 0 1 {name=l53 lab=vdda}
@@ -177,10 +180,13 @@ C {sg13g2_pr/rppd.sym} 3520 650 0 0 {name=RP1D w=0.5u l=77.6u model=rppd body=vs
 C {lab_pin.sym} 3520 620 0 1 {name=l116 lab=p1_h}
 C {lab_pin.sym} 3520 680 0 1 {name=l117 lab=p1_rc}
 T {40 kOhm: with 300 fF, above 5 ns at the fast corner} 3595 625 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3920 650 0 0 {name=CP1D model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 3920 620 0 1 {name=l118 lab=p1_rc}
-C {lab_pin.sym} 3920 680 0 1 {name=l119 lab=vssa}
-T {300 fF} 3995 625 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3920 650 0 0 {name=MCP1D l=5.85u w=5.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3900 650 0 0 {name=l118 lab=p1_rc}
+C {lab_pin.sym} 3940 620 0 1 {name=l119 lab=vdda}
+C {lab_pin.sym} 3940 680 0 1 {name=l119s lab=vdda}
+C {lab_pin.sym} 3940 650 0 1 {name=l119b lab=vdda}
+T {pmos gate to vdda, about 300 fF; p1_rc rests high
+with en low, so no oxide voltage then} 3995 625 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4320 600 0 0 {name=MIP1DP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 600 0 0 {name=l120 lab=p1_rc}
 C {lab_pin.sym} 4340 570 0 1 {name=l121 lab=vdda}
@@ -294,10 +300,13 @@ C {sg13g2_pr/rppd.sym} 3520 1250 0 0 {name=RP2D w=0.5u l=77.6u model=rppd body=v
 C {lab_pin.sym} 3520 1220 0 1 {name=l224 lab=p2_h}
 C {lab_pin.sym} 3520 1280 0 1 {name=l225 lab=p2_rc}
 T {40 kOhm: with 300 fF, above 5 ns at the fast corner} 3595 1225 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3920 1250 0 0 {name=CP2D model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 3920 1220 0 1 {name=l226 lab=p2_rc}
-C {lab_pin.sym} 3920 1280 0 1 {name=l227 lab=vssa}
-T {300 fF} 3995 1225 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3920 1250 0 0 {name=MCP2D l=5.85u w=5.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3900 1250 0 0 {name=l226 lab=p2_rc}
+C {lab_pin.sym} 3940 1220 0 1 {name=l227 lab=vdda}
+C {lab_pin.sym} 3940 1280 0 1 {name=l227s lab=vdda}
+C {lab_pin.sym} 3940 1250 0 1 {name=l227b lab=vdda}
+T {pmos gate to vdda, about 300 fF; p2_rc rests high
+with en low, so no oxide voltage then} 3995 1225 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4320 1200 0 0 {name=MIP2DP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 1200 0 0 {name=l228 lab=p2_rc}
 C {lab_pin.sym} 4340 1170 0 1 {name=l229 lab=vdda}
@@ -447,10 +456,12 @@ C {sg13g2_pr/rppd.sym} 3520 1950 0 0 {name=RSD w=0.5u l=77.6u model=rppd body=vs
 C {lab_pin.sym} 3520 1920 0 1 {name=l316 lab=samp_h}
 C {lab_pin.sym} 3520 1980 0 1 {name=l317 lab=samp_rc}
 T {40 kOhm: with 100 fF, above 1 ns at the fast corner} 3595 1925 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3920 1950 0 0 {name=CSD model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 3920 1920 0 1 {name=l318 lab=samp_rc}
-C {lab_pin.sym} 3920 1980 0 1 {name=l319 lab=vssa}
-T {100 fF} 3995 1925 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3920 1950 0 0 {name=MCSD l=3.3u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3900 1950 0 0 {name=l318 lab=samp_rc}
+C {lab_pin.sym} 3940 1920 0 1 {name=l319 lab=vssa}
+C {lab_pin.sym} 3940 1980 0 1 {name=l319s lab=vssa}
+C {lab_pin.sym} 3940 1950 0 1 {name=l319b lab=vssa}
+T {nmos gate, about 100 fF; samp_rc rests low with en low} 3995 1925 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4320 1900 0 0 {name=MISDP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 1900 0 0 {name=l320 lab=samp_rc}
 C {lab_pin.sym} 4340 1870 0 1 {name=l321 lab=vdda}
@@ -552,10 +563,13 @@ C {sg13g2_pr/rppd.sym} 3520 2550 0 0 {name=RSTD w=0.5u l=77.6u model=rppd body=v
 C {lab_pin.sym} 3520 2520 0 1 {name=l384 lab=strobe_h}
 C {lab_pin.sym} 3520 2580 0 1 {name=l385 lab=strobe_rc}
 T {40 kOhm: with 300 fF, above 5 ns at the fast corner} 3595 2525 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3920 2550 0 0 {name=CSTD model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 3920 2520 0 1 {name=l386 lab=strobe_rc}
-C {lab_pin.sym} 3920 2580 0 1 {name=l387 lab=vssa}
-T {300 fF} 3995 2525 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3920 2550 0 0 {name=MCSTD l=7u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3900 2550 0 0 {name=l386 lab=strobe_rc}
+C {lab_pin.sym} 3940 2520 0 1 {name=l387 lab=vdda}
+C {lab_pin.sym} 3940 2580 0 1 {name=l387s lab=vdda}
+C {lab_pin.sym} 3940 2550 0 1 {name=l387b lab=vdda}
+T {pmos gate, larger to keep 10 ns from strobe to p2 opening;
+strobe_rc rests high with en low} 3995 2525 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4320 2500 0 0 {name=MISTDP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 2500 0 0 {name=l388 lab=strobe_rc}
 C {lab_pin.sym} 4340 2470 0 1 {name=l389 lab=vdda}

@@ -1,8 +1,11 @@
 * Host, supplies, reference current and sensor pair around sabel_cdc
 
 * Newton's voltage floor at 10 uV, against 0.2 mV of integrator output for 1 fF; with 1 uV the fast
-* conversion from +0.25 pF stopped with "timestep too small" at the rising clock edge at 14.5 us
-.options vntol=1e-5
+* conversion from +0.25 pF stopped with "timestep too small" at the rising clock edge at 14.5 us.
+* reltol 1e-3 in place of the configuration's 1e-4 halves the time points; the benches also set
+* ngspice's truncation tolerance back to 7 (xtrtol). The design notes give the side-by-side runs
+* that show both harmless.
+.options vntol=1e-5 reltol=1e-3
 
 * Supplies; vref feeds the reference current so that its power is counted
 vdda vdda 0 {vdd}

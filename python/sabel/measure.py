@@ -165,3 +165,25 @@ def strobe_step_mv(time, strobe, out, vdda, start, before=1e-9, after=4e-9):
         raise WaveformError("the record ends before a strobe's step can be read")
     steps = np.interp(strobes + after, time, out) - np.interp(strobes - before, time, out)
     return float(np.max(np.abs(steps))) * 1e3
+
+
+def settle_tail_mv(time, samp, out, vdda, start, window=100e-9, before=1e-9):
+    """Largest movement of the integrator output in the last 100 ns of phase 2, in mV.
+
+    The window ends `before` each falling edge of samp, where the comparator's sampling
+    switch opens and takes the integrator's value, so the switch's own charge injection and
+    the kickback are left out. The movement is the peak-to-peak of out inside the window.
+    """
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    opens = falling_edges(time, samp, vdda / 2, 0.1 * vdda, start)
+    opens = opens[opens - before - window >= time[0]]
+    if len(opens) == 0:
+        raise WaveformError("no opening of the sampling switch has a full phase 2 before it")
+    movements = []
+    for moment in opens:
+        low, high = moment - before - window, moment - before
+        inside = (time > low) & (time < high)
+        values = np.concatenate([np.interp([low, high], time, out), out[inside]])
+        movements.append(values.max() - values.min())
+    return float(np.max(movements)) * 1e3

@@ -17,8 +17,9 @@ BENCH = ROOT / "benches" / "ota_stability.spice"
 CELL = "sabel_ota"
 COPY = "sabel_ota_booster_probe"
 
-# Lower halves of the self-cascoded nmos devices (gate on ibias), in triode by design: the
-# upper device (or, on f2, the boosted cascode) above each one is checked instead.
+# Lower halves of the self-cascoded nmos devices (gate on ibias, from one of these nets to
+# vssa), in triode by design: the upper device (or, on f2, the boosted cascode) above each
+# one is checked instead.
 SELF_CASCODE_DRAINS = ("ref", "bpm", "cpm", "f1", "f2")
 SELF_CASCODE_GATE = "ibias"
 # Diode-connected devices are saturated whatever PSP's vdss says, so they are left out.
@@ -79,10 +80,11 @@ def booster_copy(netlist_text):
     lines = logical_lines(netlist_text)
     start, end = find_subckt(lines, CELL)
     body = lines[start + 1:end]
+    # an extraction may name either diffusion the drain
     inputs = [device for device in mos_devices(body)
-              if device[1] == "boost" and device[2] == "f2"]
+              if device[2] == "f2" and "boost" in (device[1], device[3])]
     if len(inputs) != 1:
-        raise BenchError(f"{len(inputs)} devices with drain boost and gate f2 in {CELL}, "
+        raise BenchError(f"{len(inputs)} devices with gate f2 on boost in {CELL}, "
                          "expected exactly one")
     name = inputs[0][0]
     copied = [f"{lines[start].replace(lines[start].split()[1], COPY, 1)} f2 f2_booster"]
@@ -103,9 +105,15 @@ def checked_devices(netlist_text):
     devices = mos_devices(lines[start + 1:end])
     if not devices:
         raise BenchError(f"no MOS device in {CELL}")
-    return [(name, model) for name, drain, gate, _source, _bulk, model in devices
-            if gate not in SWITCH_GATES and drain != gate
-            and not (gate == SELF_CASCODE_GATE and drain in SELF_CASCODE_DRAINS)]
+    checked = []
+    for name, drain, gate, source, _bulk, model in devices:
+        ends = {drain, source}
+        if gate in SWITCH_GATES or gate in ends:
+            continue
+        if gate == SELF_CASCODE_GATE and ends & set(SELF_CASCODE_DRAINS) and "vssa" in ends:
+            continue
+        checked.append((name, model))
+    return checked
 
 
 def saturation_check(devices, instance="xota"):
@@ -113,7 +121,7 @@ def saturation_check(devices, instance="xota"):
     lines = ["let sat_margin_mv = 1e9", "let sat_worst = 0"]
     for index, (name, model) in enumerate(devices):
         probe = f"@n.{instance}.{name.lower()}.n{model}"
-        lines += [f"let margin = ({probe}[vds] - {probe}[vdss])*1e3",
+        lines += [f"let margin = (abs({probe}[vds]) - {probe}[vdss])*1e3",
                   "if margin lt sat_margin_mv",
                   "  let sat_margin_mv = margin",
                   f"  let sat_worst = {index}",

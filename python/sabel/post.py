@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .measure import (SETTLE_US, calibration_residual_ff, conversion_figures, plate_move_mv,
-                      strobe_step_mv)
+                      settle_tail_mv, strobe_step_mv)
 from .waves import WaveformError, read_waves
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -15,7 +15,7 @@ LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NEEDS = {
     "conversion": (("t_en_us", "cdiff_pf", "cq_pf", "vdda_v"), ("v(clk)", "v(dout)")),
     "conversion_detail": ((), ("v(xdut.strobe)", "v(xdut.p2)", "v(xdut.xfe.qplate)",
-                               "v(xdut.out)")),
+                               "v(xdut.out)", "v(xdut.samp)")),
     "calibration": (("ci_pf", "vdda_v"), ("v(clk)", "v(busy)", "v(out)")),
 }
 
@@ -72,6 +72,9 @@ def figures(mode, folder):
             detail["v(xdut.xfe.qplate)"], values["vdda_v"], start)
         yield "strobe_step_mv", strobe_step_mv(
             detail["time"], detail["v(xdut.strobe)"], detail["v(xdut.out)"],
+            values["vdda_v"], start)
+        yield "settle_tail_mv", settle_tail_mv(
+            detail["time"], detail["v(xdut.samp)"], detail["v(xdut.out)"],
             values["vdda_v"], start)
         return
     yield "residual_ff", calibration_residual_ff(
