@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 export PYTHONPATH := python
 
-.PHONY: all netlists rtl layout sim test pytest signoff clean
+.PHONY: all netlists rtl layout sim test pytest signoff clean crossings runs comp_offset
 
 all: netlists rtl layout
 
@@ -45,6 +45,21 @@ SIM_DIR := build/signoff/sabel.sim.conversion/spec/conversion/typical_cdiff_0.25
 sim: all
 	signoff sim signoff/sabel.toml conversion --corner typical --at cdiff=0.25p
 	$(PYTHON) -m sabel.reading $(SIM_DIR)
+
+# Recorded runs outside CI; their figures go into doc/design_notes.md and doc/design_review.rst
+CROSSINGS := slow_hot,fast_hot_low,fast_cold_high,slow_cold_bcs,fast_hot_wcs,typical_bcs,typical_wcs
+crossings: all
+	signoff sim crossings/sabel_crossings.toml ota_gain ota_stability comp_block phase_block \
+	  fe_block caldac_block --corner $(CROSSINGS) -j 4 --out build/crossings
+
+runs: all
+	signoff sim signoff/sabel.toml wake_kept_trim --corner typical --out build/runs/wake_kept_trim
+	signoff sim signoff/sabel.toml calibration --corner slow --at offset=0.05p \
+	  --out build/runs/small_offset_slow
+
+comp_offset: all
+	signoff sim signoff/sabel.toml comp_block --corner typical --samples 30 -j 4 \
+	  --out build/runs/comp_offset
 
 # Tests and sign-off; signoff/pending lists every row, cell and fault not met or not built yet
 test: all pytest signoff

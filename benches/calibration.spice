@@ -3,14 +3,12 @@ Sabel calibration bench
 * the check step that follows the search, with the kept code and no half unit
 
 .param offset=1.5p cdiff=0
-.param t_en=5u t_off=1 t_cal=5u
+.param t_en=5u t_off=1 t_cal=5u t_on2=2
 .include $ROOT/spice/sabel_cdc.spice
 .include $ROOT/benches/include/host.spice
 
 .control
 save v(clk) v(busy) v(vdda) v(xdut.out) i(vrcu) i(vrch) i(vrci)
-* ngspice sets trtol to 1 when a circuit holds XSPICE devices
-set xtrtol=7
 tran 1n 76u 0 50n
 
 * corner values of CI, the unit and the half unit from their replicas

@@ -2,7 +2,7 @@ Sabel conversion bench
 * 132 cycles from en at 5 us; the density of the 128 bits after 3 us is judged by sabel.post
 
 .param cdiff=0.25p offset=0
-.param t_en=5u t_off=1 t_cal=1
+.param t_en=5u t_off=1 t_cal=1 t_on2=2
 .include $ROOT/spice/sabel_cdc.spice
 .include $ROOT/benches/include/host.spice
 
@@ -10,8 +10,6 @@ Sabel conversion bench
 save v(clk) v(dout) v(en) v(vdda) v(vddd) v(par_cdiff) v(par_ten)
 + i(vdda) i(vddd) i(vref) i(vrcq) i(vrci)
 + v(xdut.xfe.qplate) v(xdut.strobe) v(xdut.p2) v(xdut.out) v(xdut.samp)
-* ngspice sets trtol to 1 when a circuit holds XSPICE devices
-set xtrtol=7
 tran 1n 137u 0 50n
 
 * corner values of CQ and CI from their replicas

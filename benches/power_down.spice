@@ -3,14 +3,12 @@ Sabel power-down bench
 * reference current from 10 to 20 us after en falls
 
 .param cdiff=0.25p offset=0
-.param t_en=5u t_off=15u t_cal=1
+.param t_en=5u t_off=15u t_cal=1 t_on2=2
 .include $ROOT/spice/sabel_cdc.spice
 .include $ROOT/benches/include/host.spice
 
 .control
 save v(vdda) v(en) i(vdda) i(vref)
-* ngspice sets trtol to 1 when a circuit holds XSPICE devices
-set xtrtol=7
 tran 1n 36u 0 50n
 meas tran i_a avg i(vdda) from=25u to=35u
 meas tran i_r avg i(vref) from=25u to=35u
