@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 export PYTHONPATH := python
 
-.PHONY: all netlists rtl layout sim test pytest signoff clean crossings runs comp_offset
+.PHONY: all netlists rtl layout layout_png sim test pytest signoff clean crossings runs comp_offset
 
 all: netlists rtl layout
 
@@ -32,6 +32,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
+
+# Pictures of the drawn blocks for the documents, committed with the generator's name
+PYTHON_EXE ?= python3
+layout_png: $(LAYOUTS:build/layout/%.gds=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds python/sabel/layout_png.py
+	$(PYTHON_EXE) -m sabel.layout_png $< $@
 
 # Logic for d_cosim
 rtl: build/rtl/sabel_ctrl.vvp

@@ -17,11 +17,12 @@ on Interface Circuits for CMOS-Integrable Bio-Chemical Sensors"), moved to 1.2 V
  exc_s ◄──┐                 sense               out
  exc_r ◄──┼── sabel_fe ◄──────────► sabel_ota ─────► sabel_comp ──bit──┬──► sabel_fe (CQ steering, phase-1 latch)
  sense ◄──┘   (CI, CQ)    ▲          (bias, vcom)     ▲ vcom_cmp       └──► sabel_ctrl
-                          │ sense        ▲ ibias                              │
-                    sabel_caldac ◄───────┼──── code[6:0], half ───────────────┤
-                                         │                                    │
- cal, en, rst_n ──────────────────────────────────────────────────────────────► sabel_ctrl ──► dout, busy, trim[6:0]
-                                                  int_rst, cq_en ◄── sabel_ctrl
+              ▲           │ sense        ▲ ibias, en (pins)                       │
+              │     sabel_caldac ◄──────────── code[6:0], half ───────────────────┤
+              │                                                                   │
+              └──────────────────── int_rst, cq_en ───────────────────────────────┤
+                                                                                  │
+ clk, cal, en, rst_n ─────────────────────────────────────────────────────────────► sabel_ctrl ──► dout, busy, trim[6:0]
 ```
 
 ## Results
