@@ -128,3 +128,85 @@ Second review
        integrator swing to match. Not built yet.
      - The project's row ``range_trimmed_full_scale`` in ``signoff/pending``, to sweep
        +/- 0.5 pF with that residual of both signs.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review, with short block simulations and probes of the
+measurement code beside it. Each repair below has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The calibration residual was calculated from the last search step, with the trial bit and
+       the half unit still on, by subtracting their replicas with a fixed sign. A half unit on the
+       wrong phase, which leaves 45 fF, read 13.75 fF and passed.
+     - a binding row can pass a wrong trim
+     - sabel_ctrl runs a check step after the seventh decision: eight cycles with code = trim, no
+       half unit and CQ still, and ``busy`` falls at its end. The bench reads
+       |dV|*CI/(6*VDDA) over its six integrating cycles and no replica.
+     - tests/test_measure.py: a check step that leaves 45 fF (the wrong-phase half unit) reads
+       45 fF and fails 40 fF; a DAC unit twice its replica reads what the circuit leaves. The
+       Icarus testbench and the d_cosim test follow the check step cycle by cycle, with ``en``
+       falling inside it.
+   * - 15
+     - ota_block had no operating point at ss, 0 C, 1.08 V with bcs passives, because ``samp``
+       started low and the comparator's hold capacitors floated, and then printed settling 0 ns
+       and virtual-ground error 0 mV from worst-of values that start at 0.
+     - a check that cannot run passes
+     - ``samp`` starts high, as the phase generator holds it with ``en`` low. ota_block,
+       comp_block, phase_block, fe_block and caldac_block print no figure when a transient stops
+       early, and ota_block withholds its settling figures unless every find succeeded.
+     - The crossing runs (``make crossings``), which include ss at 0 C with bcs passives.
+   * - 16
+     - The integrator output still moved 0.23 to 0.57 mV in the last 100 ns of phase 2.
+     - costs margin of resolution and agreement
+     - Most of that window's movement was the sampling switch's own charge injection as ``samp``
+       opens, which the figure now leaves out: ``settle_tail_mv`` ends 1 ns before ``samp``
+       falls. The true tail, about 0.05 mV at typical, was vcom recovering from the input pair's
+       kick through 59 kOhm. The divider now has a third of its resistance (20 kOhm seen from
+       vcom, 14.7 uA), which brings the tail to 0.015 to 0.023 mV in the judged cycles.
+     - ``settle_tail_mv`` of the conversion bench; tests/test_measure.py covers its window.
+   * - 17
+     - signoff/sabel.toml listed benches/caldac_block.spice, which did not exist.
+     - a check that cannot run passes
+     - The bench measures each bit's charge against a replica of its capacitor, the half unit, and
+       the sign of bit 6 and of the half unit.
+     - ``signoff sim signoff/sabel.toml caldac_block``; the crossing runs.
+   * - 18
+     - The README block diagram left out four connections, and p1d and p1d_n drove nothing.
+     - cosmetic
+     - The diagram is complete. p1d and p1d_n still drive only their wire loads: removing their
+       buffers, together with gate-capacitor delays, made the converter stop with "timestep too
+       small" (doc/design_notes.md), so the phase generator stays as it landed.
+     - phase_block at every corner; p1d stays open in ``signoff/pending``.
+   * - 19
+     - .ci/run never exported PDK_ROOT, and ``make signoff`` with no configuration exited 0.
+     - a check that cannot run passes
+     - .ci/run exports PDK_ROOT; the signoff target fails with no configuration.
+     - tests/test_make.py.
+   * - 20
+     - ota_stability at the fast corner in phase 2 found its operating point only through the
+       transient fallback, so its margin could rest on an unsettled point. The phase-2 servo of
+       1 TOhm is the size of gmin.
+     - a margin may be read on a wrong point
+     - The servo is 100 MOhm, 1e4 times CI's impedance at the crossover, and the operating point
+       converges directly. The bench (now python3 -m sabel.ota_stability) prints out - vcom and
+       the least vds - vdss of the OTA's devices, leaves out switches, diodes and the triode
+       halves of the self-cascodes, and prints no margin unless out is within 25 mV of vcom,
+       every device is saturated and no transient fallback ran.
+     - ota_stability and booster_stability rows; tests/test_ota_stability.py.
+   * - 21
+     - The gain-boost loop is a feedback amplifier whose stability no row showed.
+     - the specification asks for every feedback amplifier
+     - The bench breaks the booster loop at the gate of its input device in a copy of the cell
+       and measures it with Tian's method in both phases.
+     - booster_stability row; tests/test_ota_stability.py checks the copy on the schematic and on
+       an extraction with renumbered devices.

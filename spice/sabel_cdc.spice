@@ -4,7 +4,7 @@
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0
 
 * Clock phases
-xphase clk en p1 p1_n p2 p2_n p2d p2d_n samp samp_n strobe vdda vssa sabel_phase
+xphase clk en p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n samp samp_n strobe vdda vssa sabel_phase
 
 * Front end and DAC; the summing node is the sensor's common electrode
 xfe sense out exc_s exc_r p1 p1_n p2 p2_n p2d p2d_n bit cq_en int_rst vdda vssa sabel_fe

@@ -9,6 +9,8 @@ C {ipin.sym} -640 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} -640 -260 0 0 {name=p2 lab=en}
 C {opin.sym} -640 -220 0 0 {name=p3 lab=p1}
 C {opin.sym} -640 -180 0 0 {name=p4 lab=p1_n}
+C {opin.sym} -640 -140 0 0 {name=p5 lab=p1d}
+C {opin.sym} -640 -100 0 0 {name=p6 lab=p1d_n}
 C {opin.sym} -640 -60 0 0 {name=p7 lab=p2}
 C {opin.sym} -640 -20 0 0 {name=p8 lab=p2_n}
 C {opin.sym} -640 20 0 0 {name=p9 lab=p2d}
@@ -72,13 +74,10 @@ C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=REN w=0.5u l=155u model=rppd body=vssa sp
 C {lab_pin.sym} 0 220 0 1 {name=l48 lab=en}
 C {lab_pin.sym} 0 280 0 1 {name=l49 lab=en_rc}
 T {about 80 kOhm: with 300 fF, some 15 ns at the fast corner} 75 225 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MCEN l=5.85u w=5.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 250 0 0 {name=l50 lab=en_rc}
-C {lab_pin.sym} 420 220 0 1 {name=l51 lab=vssa}
-C {lab_pin.sym} 420 280 0 1 {name=l51s lab=vssa}
-C {lab_pin.sym} 420 250 0 1 {name=l51b lab=vssa}
-T {nmos gate as the delay capacitor, about 300 fF;
-en_rc rests low with en low, so no oxide voltage then} 475 225 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 250 0 0 {name=CEN model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 220 0 1 {name=l50 lab=en_rc}
+C {lab_pin.sym} 400 280 0 1 {name=l51 lab=vssa}
+T {300 fF} 475 225 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MIENP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l52 lab=en_rc}
 C {lab_pin.sym} 820 170 0 1 {name=l53 lab=vdda}
@@ -180,13 +179,10 @@ C {sg13g2_pr/rppd.sym} 3520 650 0 0 {name=RP1D w=0.5u l=77.6u model=rppd body=vs
 C {lab_pin.sym} 3520 620 0 1 {name=l116 lab=p1_h}
 C {lab_pin.sym} 3520 680 0 1 {name=l117 lab=p1_rc}
 T {40 kOhm: with 300 fF, above 5 ns at the fast corner} 3595 625 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3920 650 0 0 {name=MCP1D l=5.85u w=5.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3900 650 0 0 {name=l118 lab=p1_rc}
-C {lab_pin.sym} 3940 620 0 1 {name=l119 lab=vdda}
-C {lab_pin.sym} 3940 680 0 1 {name=l119s lab=vdda}
-C {lab_pin.sym} 3940 650 0 1 {name=l119b lab=vdda}
-T {pmos gate to vdda, about 300 fF; p1_rc rests high
-with en low, so no oxide voltage then} 3995 625 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3920 650 0 0 {name=CP1D model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 3920 620 0 1 {name=l118 lab=p1_rc}
+C {lab_pin.sym} 3920 680 0 1 {name=l119 lab=vssa}
+T {300 fF} 3995 625 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4320 600 0 0 {name=MIP1DP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 600 0 0 {name=l120 lab=p1_rc}
 C {lab_pin.sym} 4340 570 0 1 {name=l121 lab=vdda}
@@ -199,7 +195,55 @@ C {lab_pin.sym} 4340 670 0 1 {name=l125 lab=p1d_g}
 C {lab_pin.sym} 4340 730 0 1 {name=l126 lab=vssa}
 C {lab_pin.sym} 4340 700 0 1 {name=l127 lab=vssa}
 T {receiving inverter, switches near mid-rail} 4395 675 0 0 0.15 0.15 {}
-T {Phase 2: clk low, after the delayed phase 1 has fallen, ended by the delayed strobe} 0 1100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 600 0 0 {name=MP1DHP l=0.25u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4780 600 0 0 {name=l128 lab=p1d_g}
+C {lab_pin.sym} 4820 570 0 1 {name=l129 lab=vdda}
+C {lab_pin.sym} 4820 630 0 1 {name=l130 lab=p1d_h}
+C {lab_pin.sym} 4820 600 0 1 {name=l131 lab=vdda}
+T {pmos at L=0.25u leaks a sixth of a minimum-length one} 4875 575 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 700 0 0 {name=MP1DHN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4780 700 0 0 {name=l132 lab=p1d_g}
+C {lab_pin.sym} 4820 670 0 1 {name=l133 lab=p1d_h}
+C {lab_pin.sym} 4820 730 0 1 {name=l134 lab=vssa}
+C {lab_pin.sym} 4820 700 0 1 {name=l135 lab=vssa}
+T {first stage, a third of the driver} 4875 675 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 600 0 0 {name=MP1DAP l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5260 600 0 0 {name=l136 lab=p1d_h}
+C {lab_pin.sym} 5300 570 0 1 {name=l137 lab=vdda}
+C {lab_pin.sym} 5300 630 0 1 {name=l138 lab=p1d}
+C {lab_pin.sym} 5300 600 0 1 {name=l139 lab=vdda}
+T {driver pmos: edge under 2 ns at the slow corner, L=0.25u for leakage} 5355 575 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5280 700 0 0 {name=MP1DAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5260 700 0 0 {name=l140 lab=p1d_h}
+C {lab_pin.sym} 5300 670 0 1 {name=l141 lab=p1d}
+C {lab_pin.sym} 5300 730 0 1 {name=l142 lab=vssa}
+C {lab_pin.sym} 5300 700 0 1 {name=l143 lab=vssa}
+T {driver nmos: as p1} 5355 675 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5760 600 0 0 {name=MP1DKP l=0.25u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5740 600 0 0 {name=l144 lab=p1d_h}
+C {lab_pin.sym} 5780 570 0 1 {name=l145 lab=vdda}
+C {lab_pin.sym} 5780 630 0 1 {name=l146 lab=p1d_k}
+C {lab_pin.sym} 5780 600 0 1 {name=l147 lab=vdda}
+T {pmos at L=0.25u leaks a sixth of a minimum-length one} 5835 575 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5760 700 0 0 {name=MP1DKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5740 700 0 0 {name=l148 lab=p1d_h}
+C {lab_pin.sym} 5780 670 0 1 {name=l149 lab=p1d_k}
+C {lab_pin.sym} 5780 730 0 1 {name=l150 lab=vssa}
+C {lab_pin.sym} 5780 700 0 1 {name=l151 lab=vssa}
+T {first stage of the complement} 5835 675 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6240 600 0 0 {name=MP1DBP l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6220 600 0 0 {name=l152 lab=p1d_k}
+C {lab_pin.sym} 6260 570 0 1 {name=l153 lab=vdda}
+C {lab_pin.sym} 6260 630 0 1 {name=l154 lab=p1d_n}
+C {lab_pin.sym} 6260 600 0 1 {name=l155 lab=vdda}
+T {driver pmos: as the true output} 6315 575 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6240 700 0 0 {name=MP1DBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6220 700 0 0 {name=l156 lab=p1d_k}
+C {lab_pin.sym} 6260 670 0 1 {name=l157 lab=p1d_n}
+C {lab_pin.sym} 6260 730 0 1 {name=l158 lab=vssa}
+C {lab_pin.sym} 6260 700 0 1 {name=l159 lab=vssa}
+T {driver nmos: as p1} 6315 675 0 0 0.15 0.15 {}
+T {Phase 2: clk low, after p1d has fallen, ended by the delayed strobe} 0 1100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MG2PA1 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l160 lab=c}
 C {lab_pin.sym} 20 1170 0 1 {name=l161 lab=vdda}
@@ -300,13 +344,10 @@ C {sg13g2_pr/rppd.sym} 3520 1250 0 0 {name=RP2D w=0.5u l=77.6u model=rppd body=v
 C {lab_pin.sym} 3520 1220 0 1 {name=l224 lab=p2_h}
 C {lab_pin.sym} 3520 1280 0 1 {name=l225 lab=p2_rc}
 T {40 kOhm: with 300 fF, above 5 ns at the fast corner} 3595 1225 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3920 1250 0 0 {name=MCP2D l=5.85u w=5.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3900 1250 0 0 {name=l226 lab=p2_rc}
-C {lab_pin.sym} 3940 1220 0 1 {name=l227 lab=vdda}
-C {lab_pin.sym} 3940 1280 0 1 {name=l227s lab=vdda}
-C {lab_pin.sym} 3940 1250 0 1 {name=l227b lab=vdda}
-T {pmos gate to vdda, about 300 fF; p2_rc rests high
-with en low, so no oxide voltage then} 3995 1225 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3920 1250 0 0 {name=CP2D model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 3920 1220 0 1 {name=l226 lab=p2_rc}
+C {lab_pin.sym} 3920 1280 0 1 {name=l227 lab=vssa}
+T {300 fF} 3995 1225 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4320 1200 0 0 {name=MIP2DP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 1200 0 0 {name=l228 lab=p2_rc}
 C {lab_pin.sym} 4340 1170 0 1 {name=l229 lab=vdda}
@@ -456,12 +497,10 @@ C {sg13g2_pr/rppd.sym} 3520 1950 0 0 {name=RSD w=0.5u l=77.6u model=rppd body=vs
 C {lab_pin.sym} 3520 1920 0 1 {name=l316 lab=samp_h}
 C {lab_pin.sym} 3520 1980 0 1 {name=l317 lab=samp_rc}
 T {40 kOhm: with 100 fF, above 1 ns at the fast corner} 3595 1925 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3920 1950 0 0 {name=MCSD l=3.3u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3900 1950 0 0 {name=l318 lab=samp_rc}
-C {lab_pin.sym} 3940 1920 0 1 {name=l319 lab=vssa}
-C {lab_pin.sym} 3940 1980 0 1 {name=l319s lab=vssa}
-C {lab_pin.sym} 3940 1950 0 1 {name=l319b lab=vssa}
-T {nmos gate, about 100 fF; samp_rc rests low with en low} 3995 1925 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3920 1950 0 0 {name=CSD model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 3920 1920 0 1 {name=l318 lab=samp_rc}
+C {lab_pin.sym} 3920 1980 0 1 {name=l319 lab=vssa}
+T {100 fF} 3995 1925 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4320 1900 0 0 {name=MISDP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 1900 0 0 {name=l320 lab=samp_rc}
 C {lab_pin.sym} 4340 1870 0 1 {name=l321 lab=vdda}
@@ -563,13 +602,10 @@ C {sg13g2_pr/rppd.sym} 3520 2550 0 0 {name=RSTD w=0.5u l=77.6u model=rppd body=v
 C {lab_pin.sym} 3520 2520 0 1 {name=l384 lab=strobe_h}
 C {lab_pin.sym} 3520 2580 0 1 {name=l385 lab=strobe_rc}
 T {40 kOhm: with 300 fF, above 5 ns at the fast corner} 3595 2525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3920 2550 0 0 {name=MCSTD l=7u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3900 2550 0 0 {name=l386 lab=strobe_rc}
-C {lab_pin.sym} 3940 2520 0 1 {name=l387 lab=vdda}
-C {lab_pin.sym} 3940 2580 0 1 {name=l387s lab=vdda}
-C {lab_pin.sym} 3940 2550 0 1 {name=l387b lab=vdda}
-T {pmos gate, larger to keep 10 ns from strobe to p2 opening;
-strobe_rc rests high with en low} 3995 2525 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3920 2550 0 0 {name=CSTD model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 3920 2520 0 1 {name=l386 lab=strobe_rc}
+C {lab_pin.sym} 3920 2580 0 1 {name=l387 lab=vssa}
+T {300 fF} 3995 2525 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4320 2500 0 0 {name=MISTDP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 2500 0 0 {name=l388 lab=strobe_rc}
 C {lab_pin.sym} 4340 2470 0 1 {name=l389 lab=vdda}
@@ -591,6 +627,14 @@ C {sg13g2_pr/cap_cpara.sym} 320 3050 0 0 {name=CWP1N model=cparasitic C=50f spic
 C {lab_pin.sym} 320 3020 0 1 {name=l398 lab=p1_n}
 C {lab_pin.sym} 320 3080 0 1 {name=l399 lab=vssa}
 T {line estimate} 395 3025 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 640 3050 0 0 {name=CWP1D model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 640 3020 0 1 {name=l400 lab=p1d}
+C {lab_pin.sym} 640 3080 0 1 {name=l401 lab=vssa}
+T {line estimate} 715 3025 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 960 3050 0 0 {name=CWP1DN model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 960 3020 0 1 {name=l402 lab=p1d_n}
+C {lab_pin.sym} 960 3080 0 1 {name=l403 lab=vssa}
+T {line estimate} 1035 3025 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1280 3050 0 0 {name=CWP2 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 1280 3020 0 1 {name=l404 lab=p2}
 C {lab_pin.sym} 1280 3080 0 1 {name=l405 lab=vssa}

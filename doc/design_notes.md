@@ -2,7 +2,8 @@
 
 Each design failure met while building Sabel, with its cause and fix, and the CPU time of the
 benches. Figures here come from schematic netlists with estimated wire loads unless a note says
-otherwise, and each names the bench that gave it.
+otherwise. The notes up to the section on the drawn core name their bench and corner only,
+because the run that made each figure was not recorded.
 
 ## Failures and fixes
 
@@ -113,6 +114,119 @@ otherwise, and each names the bench that gave it.
   edge with rst_n low. Every bench holds rst_n low across the first rising clock edge.
 - **wrdata repeated time stamps around XSPICE events** at its default precision. The benches set
   numdgt to 15 before writing waveforms.
+
+## Drawn core, repairs and simulator stops
+
+Unless a note names another run, the figures in this section come from `signoff sim` runs of
+this working tree on the day the fix was made, at the corner named, and say whether the front
+end, OTA and comparator were schematics or extractions.
+
+### Calibration and the check step
+
+- **The residual was calculated, not read.** The bench read the last search step, with the
+  trial bit and the half unit on, and removed their replicas with a fixed sign, so a half unit on
+  the wrong phase (45 fF left) read 13.75 fF. sabel_ctrl now runs an eight-cycle check step with
+  code = trim, no half unit and CQ still, and busy falls at its end. The residual is
+  |dV|*CI/(6*VDDA) over its six integrating cycles. Typical from +1.5 pF, front end and OTA
+  extracted, comparator schematic: 1.15 fF (`signoff sim ... calibration --corner typical`,
+  run folder build/cal_new), against 1.33 fF from the old reading in the `.ci/run` of 31c772c.
+
+### Block benches
+
+- **ota_block printed perfect figures from a failed run.** samp started low, so the
+  comparator's hold capacitors floated at the operating point, and the settling figures started
+  from 0. samp now starts high, and every block bench prints no figure from a transient that did
+  not reach its end.
+- **fe_block and the front end's layout bench used a behavioural transconductor in place of the
+  OTA.** Both now close the loop with sabel_ota. The transconductor's finite gain made the bit-1
+  steps of the layout bench 8 % uneven (-109.9 to -119.8 mV against +119.9 mV), which looked like
+  charge injection onto ci_top; with the OTA the two steps agree within 0.2 %
+  (sabel_fe_layout, typical, schematics: +119.80 and -119.82 mV).
+- **caldac_block did not exist.** It now compares each bit's charge with a replica of its
+  capacitor: bits 0 to 6 come out 0.3 to 1.0 % below their replicas (the MIM's voltage
+  coefficient, since the DAC's plates swing the other way), the half unit 0.13 % below, and bit 6
+  and the half unit have the sign opposite to bits 0 to 5 (typical, schematic).
+
+### OTA
+
+- **Phase 2 settled with a tail.** Reading the integrator output in the 100 ns before the
+  strobe, as first planned, mostly caught the sampling switch's own charge injection: out dips
+  0.24 mV for a nanosecond as samp opens, 4 ns before the strobe. The true tail, read in the
+  100 ns before samp falls, was about 0.05 mV a cycle at typical, and vcom moved with it: the input
+  pair's kick at the start of phase 2 settled through the divider's 59 kOhm on 1.95 pF. With a
+  third of the resistance (RTOP 21.3 um, RBOT 17.3 um, the header widened to 6 um to keep its
+  20 mV drop) the tail is 0.015 to 0.023 mV after the first judged cycle and 0.087 mV in it, where
+  vcom still settles from wake-up. The divider now draws 14.7 uA, about 10 uW more. These
+  figures come from 12 us runs of the typical conversion deck at +0.25 pF with schematics, cycles
+  8 to 11; `settle_tail_mv` in the conversion bench reads the same window over all judged cycles.
+- **ota_stability used the transient fallback in phase 2.** Its 1 TOhm servo equals gmin. With
+  100 MOhm the operating point converges directly; the bench now checks out against vcom and the
+  saturation of the OTA's devices before it prints a margin. The least margin is 4.5 to 5.2 mV of
+  vds over vdss, in the pmos mirror at the fast corner.
+- **The booster loop.** Broken at the gate of the booster's input device: 76 to 80 degrees with
+  the drawn OTA at the three corners, 6 MHz crossover; the main loop has 76 to 78 degrees
+  (`signoff sim signoff/sabel.toml ota_stability`, OTA and front end extracted).
+
+### Phase generator
+
+- **Tried and taken back: gate-capacitor delays and no p1d outputs.** The five RC delays were
+  moved onto gate capacitors (nmos to vssa on nodes that rest low with en low, pmos to vdda on
+  those that rest high, so no oxide has a voltage across it in power-down), and the eight p1d
+  buffer transistors, which drive nothing at the top level, were removed. phase_block looked
+  better (non-overlap 12.9 ns against 8.5 ns at the fast corner, the same 20.0 nA with en low),
+  but the last landed converter with only this phase generator swapped in stopped with "timestep
+  too small" at 31.0 us of the typical conversion (reltol 1e-4, trtol 1), where the landed one
+  runs all 137 us. The phase generator is back as it landed, p1d and p1d_n included, until the
+  stops are understood.
+
+### Drawn blocks
+
+- **Magic's kit generators.** cap_cmim stops at 30 um, so XCVCOM is a 2x2 array of 18 um
+  units. The rppd generator puts Via1 and Metal2 pads on the contacts by default, and a Metal2
+  strap shorted XRCMP until `vias 0`. A MOS generator with a guard ring and a gate contact at one
+  end only gives pSD errors at the other end. Each was met while drawing and is mended in the
+  scripts.
+- **The drawn comparator has a systematic offset** of -0.7 to -2.1 mV with no mismatch
+  (schematic 0 mV) from uneven coupling of di_p/di_m and x_p/x_m to their neighbours, and its x
+  nodes carry 22 fF of wiring against the 2 fF estimate, so a decision at a common mode of 0.4 of
+  vdda takes 6.9 ns at the slow corner (schematic 3.6 ns). The row's decision at 0.5 of vdda is
+  3.3 ns. The di tracks next to the reset switches are the next thing to move.
+- **Extraction is slower to simulate.** The front end's 20 dummy MIM units each add a node, and
+  the extractions add about 1.4 pF of coupling capacitance in some 1,000 capacitors.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench at the seven crossings of
+crossings/sabel_crossings.toml, with the front end, OTA and comparator extracted (run folder
+build/crossings of commit 6218087 plus the pending list). Every bench ran at every crossing, and
+only the two cases below miss anything; both stand in signoff/pending.
+
+| Crossing | OTA gain, dB | Main / booster margin, deg | Comparator decision, ns (cm 0.4) | Comparator offset, mV | Non-overlap, ns | DAC bit error, % |
+|---|---|---|---|---|---|---|
+| ss 70 C 1.08 V | 68.1 | 75.7 / 78.2 | 3.48 (4.45) | -1.04 | 17.2 | 0.93 |
+| ff 70 C 1.08 V | 69.4 | none: mirror 1.4 mV out of saturation | 2.41 (3.04) | -1.84 | 13.8 | 0.93 |
+| ff 0 C 1.32 V | 75.8 | 76.9 / 78.9 | 1.52 (1.93) | -1.74 | 13.0 | 0.99 |
+| ss 0 C, bcs passives | 70.7 | 75.4 / 77.4 | 3.59 (8.19) | -0.64 | 14.9 | 0.75 |
+| ff 70 C, wcs passives | 73.5 | 76.8 / 79.2 | 1.64 (1.95) | -2.14 | 15.3 | 0.99 |
+| tt, bcs passives | 72.7 | 76.1 / 78.7 | 2.32 (2.51) | -1.44 | 13.7 | 0.95 |
+| tt, wcs passives | 72.9 | 77.2 / 78.7 | 2.24 (2.65) | -1.44 | 16.2 | 0.93 |
+
+The phase generator had no first-phase or en-low error anywhere, the DAC's bit 6 and half unit
+kept their signs, and the comparator made no decision error or glitch. The phase-2 margins are
+within 1.3 degrees of the phase-1 ones in the table.
+
+### Simulator stops
+
+- **"Timestep too small" at the falling clock edge.** Every converter run of the changed circuit
+  tried so far stopped within 30 to 125 us, at a step of delmin/8 with no trouble node, mostly
+  within a nanosecond of a clock source's breakpoint: typical from +0.25 pF at 41.0 us with
+  reltol 1e-3 and with 1e-4, typical calibration at 34.0 us with 1e-4, slow from -0.4 pF at
+  21.53 us. Each of these was tried on that run and it still stopped, at another time: an ideal
+  resistor in one delay, the MIM delay capacitors back, the old vcom divider, the schematic front
+  end, the schematic OTA, the old host sources, a clock shifted by 0.1 ns, a 49 ns maximum step,
+  and hysteresis in the input bridges. A 0.5 % longer delay resistor took the slow run past its
+  stop, so the stop moves with any change rather than following one device. trtol 2, 3 and 7
+  stopped sooner at the slow corner (2 of 3, and 1 of 8 runs to 21.6 us with trtol 2).
 
 ## CPU time
 
