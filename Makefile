@@ -61,7 +61,7 @@ crossings: all
 
 runs: all
 	signoff sim signoff/sabel.toml wake_kept_trim --corner typical --out build/runs/wake_kept_trim
-	signoff sim signoff/sabel.toml calibration --corner slow --at offset=0.05p \
+	signoff sim signoff/sabel.toml calibration --corner slow --at offset=0.05p --samples 0 \
 	  --out build/runs/small_offset_slow
 
 comp_offset: all
