@@ -35,6 +35,7 @@ build/layout/%.gds: layout/%.tcl
 
 # Pictures of the drawn blocks for the documents, committed with the generator's name
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 layout_png: $(LAYOUTS:build/layout/%.gds=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds python/sabel/layout_png.py
