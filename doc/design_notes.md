@@ -217,18 +217,54 @@ within 1.3 degrees of the phase-1 ones in the table.
 
 ### Simulator stops
 
-- **"Timestep too small" at the falling clock edge.** Every converter run of the changed circuit
-  tried so far stopped within 30 to 125 us, at a step of delmin/8 with no trouble node, mostly
-  within a nanosecond of a clock source's breakpoint: typical from +0.25 pF at 41.0 us with
-  reltol 1e-3 and with 1e-4, typical calibration at 34.0 us with 1e-4, slow from -0.4 pF at
-  21.53 us. Each of these was tried on that run and it still stopped, at another time: an ideal
-  resistor in one delay, the MIM delay capacitors back, the old vcom divider, the schematic front
-  end, the schematic OTA, the old host sources, a clock shifted by 0.1 ns, a 49 ns maximum step,
-  and hysteresis in the input bridges. A 0.5 % longer delay resistor took the slow run past its
-  stop, so the stop moves with any change rather than following one device. trtol 2, 3 and 7
-  stopped sooner at the slow corner (2 of 3, and 1 of 8 runs to 21.6 us with trtol 2).
+- **"Timestep too small" near the clock edges, again.** Every converter run of the changed
+  circuit tried stopped within 30 to 125 us, at a step of delmin/8 with no trouble node, mostly
+  within a nanosecond of the clock source's corner at a falling edge: typical from +0.25 pF at
+  41.0 us with reltol 1e-3 and with 1e-4, typical calibration at 34.0 us with 1e-4, slow from
+  -0.4 pF at 21.53 us. On that typical run each of these still stopped, at another time: an
+  ideal resistor in one delay, the MIM delay capacitors back, the old vcom divider, the
+  schematic front end, the schematic OTA, the old host sources, the clock shifted by 0.1 ns, a
+  49 ns maximum step, and hysteresis in the input bridges. A 0.5 % longer delay resistor took the
+  slow run past its stop. trtol 2, 3 and 7 stopped sooner at the slow corner (with trtol 2, 1 of
+  8 runs to 21.6 us).
+- **One change at a time into the landed converter** (typical, +0.25 pF, 137 us, schematics of
+  the last landed commit f3af4a3 with one piece swapped in, each run once, in /tmp outside CI):
+  the new phase generator alone stopped at 31.0 us; the comparator without its wire loads, the
+  logic with the check step, and reltol 1e-3 each ran all 137 us. The run with the extracted
+  front end and OTA was stopped unfinished to free the machine. With the landed phase generator
+  and all three blocks extracted, the typical conversion ran (0.80 %, wake-up 2.50 us,
+  settle_tail_mv 0.105) but the slow one from -0.4 pF stopped at 61.0 us and the fast one from
+  +0.25 pF at 115.5 us.
+- **What stands.** The phase generator is back as it landed, the converter rows simulate the
+  blocks' schematics (signoff/pending says so), and the benches take reltol 1e-3 with trtol 1.
+  The cause of the stops with the extracted core is not found; the next step is to take the
+  extracted blocks in one at a time at the slow corner.
 
-## CPU time
+## CPU time of the converter runs
+
+The converter benches now run at reltol 1e-3 (benches/include/host.spice) with ngspice's trtol
+of 1. Measured on this 8-core machine, one thread a run, with 8 to 13 other runs going at once:
+
+| Run | Circuit | Options | Simulated | Time | Per simulated us |
+|---|---|---|---|---|---|
+| typical conversion, +0.25 pF (10:20 sitting, beside the first trials) | f3af4a3 | reltol 1e-4 | 137 us | 18 min 47 s | 8.2 s |
+| the same (12:07 sitting, beside the one-change runs) | f3af4a3 | reltol 1e-3 | 137 us | 9 min 9 s | 4.0 s |
+| first 12 us of the typical conversion, four at once | f3af4a3 | reltol 1e-4 | 12 us | 54.0 s, 9,091 points | 4.5 s |
+| the same | f3af4a3 | reltol 1e-3 | 12 us | 31.4 s, 4,409 points | 2.6 s |
+
+The two long runs were not made in one sitting, but under a similar load, and the 12 us pair ran
+side by side. reltol 1e-3 halves the time points and takes 45 to 50 % off the time. Beside the
+reltol 1e-4 run, the same typical calibration from +1.5 pF read 1.15 fF at reltol 1e-3; its
+reltol 1e-4 twin stopped at 34.0 us (above), so that comparison is missing, and so is the density
+comparison of the typical conversion, whose reltol 1e-4 twin of the changed circuit stopped at
+41.0 us. Over the first 12 us at typical the integrator output at the end of each phase 2 stayed
+within 0.010 mV of the reltol 1e-4 run, with the same bits.
+
+The issue's aim was twice the speed with the extracted core. With the schematics reltol 1e-3
+gives a factor of 1.7 (12 us) to 2.05 (137 us); with the extracted core the runs were slower (41 us of the typical
+conversion took 6 min 8 s under the same load) and stopped at two corners, so the aim is not met.
+
+## CPU time of the last landed run
 
 Each figure below is the time of one ngspice run on one thread in the `.ci/run` of commit 31c772c
 on a clean clone, read from its run folder (deck written to log closed), with up to eight runs
