@@ -35,7 +35,8 @@ First review
      - The search starts no earlier than the fourth cycle after ``en``; ``busy`` rises with the
        request.
      - Icarus testbench (wake delay); calibration bench raises ``cal`` with ``en``. The recorded
-       slow-corner run at +50 fF comes later (``signoff/pending``).
+       slow-corner run (``make runs``, run folder build/runs/small_offset_slow of commit b555f21,
+       front end, OTA and comparator extracted) leaves 15.8 fF after the check step from +50 fF.
    * - 3
      - CQ was steered by the comparator's bit directly, which changes at the strobe while p2 is still
        closed, so a bit change flipped CQ's plate into a live integrator.
@@ -171,9 +172,11 @@ measurement code beside it. Each repair below has its test or run.
      - Most of that window's movement was the sampling switch's own charge injection as ``samp``
        opens, which the figure now leaves out: ``settle_tail_mv`` ends 1 ns before ``samp``
        falls. The true tail, about 0.05 mV at typical, was vcom recovering from the input pair's
-       kick through 59 kOhm. The divider now has a third of its resistance (20 kOhm seen from
-       vcom, 14.7 uA), which brings the tail to 0.015 to 0.023 mV in the judged cycles.
-     - ``settle_tail_mv`` of the conversion bench; tests/test_measure.py covers its window.
+       kick through 59 kOhm. A third of that resistance (20 kOhm, 14.7 uA) brought the tail to 0.015
+       to 0.023 mV in 12 us runs, but is not in the design yet, because the converter with it and
+       the other changes stopped with "timestep too small".
+     - ``settle_tail_mv`` of the conversion bench; tests/test_measure.py covers its window;
+       ``ota_vcom_settling`` in ``signoff/pending``.
    * - 17
      - signoff/sabel.toml listed benches/caldac_block.spice, which did not exist.
      - a check that cannot run passes

@@ -258,11 +258,11 @@ set bank_x [resistor $bank_x $bank_bottom 170 1 6 vdda cpr]
 
 # Vcom network
 # Header, divider, decoupling and comparator tap sizes
-set header_w 6
+set header_w 2
 set header_l 0.5
-set rtop_l 21.3
+set rtop_l 64
 set rtop_b 3
-set rbot_l 17.3
+set rbot_l 52
 set rbot_b 3
 set rcmp_l 97
 set rcmp_b 3

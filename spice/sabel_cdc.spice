@@ -20,12 +20,6 @@ xcomp out vcom_cmp samp samp_n strobe bit vdda vssa sabel_comp
 xctrl clk en cal rst_n bit dout busy trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + code0 code1 code2 code3 code4 code5 code6 half int_rst cq_en vddd vssd sabel_ctrl_cosim
 
-* Estimated loads of the wires between the blocks; the drawn blocks carry their own extraction
-xcw_sense sense vssa cparasitic C=60f
-xcw_out out vssa cparasitic C=50f
-xcw_bit bit vssa cparasitic C=15f
-xcw_ibias ibias vssa cparasitic C=20f
-
 .ends sabel_cdc
 
 .include $ROOT/spice/sabel_ctrl_cosim.spice

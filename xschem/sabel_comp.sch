@@ -113,6 +113,14 @@ C {lab_pin.sym} 1780 370 0 1 {name=l70 lab=vdda}
 C {lab_pin.sym} 1780 430 0 1 {name=l71 lab=di_m}
 C {lab_pin.sym} 1780 400 0 1 {name=l72 lab=vdda}
 T {matches MRDP} 1835 375 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2080 300 0 0 {name=CWXP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2080 270 0 1 {name=l73 lab=x_p}
+C {lab_pin.sym} 2080 330 0 1 {name=l74 lab=vssa}
+T {wire estimate, matched} 2155 275 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2320 300 0 0 {name=CWXM model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2320 270 0 1 {name=l75 lab=x_m}
+C {lab_pin.sym} 2320 330 0 1 {name=l76 lab=vssa}
+T {wire estimate, matched} 2395 275 0 0 0.15 0.15 {}
 T {Set-reset latch, holds the bit through reset} 0 700 0 0 0.25 0.25 {}
 T {Set needs x_p low and x_m back high, so the common-mode dip of a slow decision never sets both} 0 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MXPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -259,3 +267,7 @@ C {lab_pin.sym} 2420 1270 0 1 {name=l170 lab=q_dummy}
 C {lab_pin.sym} 2420 1330 0 1 {name=l171 lab=vssa}
 C {lab_pin.sym} 2420 1300 0 1 {name=l172 lab=vssa}
 T {dummy load, as MON} 2475 1275 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2880 1250 0 0 {name=CWBIT model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 2880 1220 0 1 {name=l173 lab=bit}
+C {lab_pin.sym} 2880 1280 0 1 {name=l174 lab=vssa}
+T {estimate of the long bit line} 2955 1225 0 0 0.15 0.15 {}

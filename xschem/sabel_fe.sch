@@ -163,6 +163,20 @@ C {lab_pin.sym} 320 1380 0 1 {name=l68 lab=vssa}
 T {3.2 pF through 200 ohm settles well within the phase;
 pmos at 0.2 um leaks several times less than at 0.13 um
 while the plate is held low in power-down} 400 1300 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 1480 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1580 0 0 {name=CW1 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 0 1550 0 0 {name=l69 lab=sum}
+C {lab_pin.sym} 0 1610 0 0 {name=l70 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 150 1580 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 150 1550 0 0 {name=l71 lab=out}
+C {lab_pin.sym} 150 1610 0 0 {name=l72 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 300 1580 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 1550 0 0 {name=l73 lab=ci_top}
+C {lab_pin.sym} 300 1610 0 0 {name=l74 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 450 1580 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 450 1550 0 0 {name=l75 lab=qplate}
+C {lab_pin.sym} 450 1610 0 0 {name=l76 lab=vssa}
+T {sum runs across the CQ, CI and DAC arrays} 0 1640 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=sum}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=out}
 C {opin.sym} -300 60 0 0 {name=p3 lab=exc_s}

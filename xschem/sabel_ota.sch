@@ -221,22 +221,21 @@ T {as MOFF4} 180 3120 0 0 0.15 0.15 {}
 T {x has no pull-up: one would put the whole supply across MFC1 and MFS1,
 which leak about 85 nA at the fast corner. With cp at vdda, MPC1 and MPC2 cut the mirror.} 100 3340 0 0 0.15 0.15 {}
 T {vcom divider, 0.44 of vdda, and the comparator's tap} 0 3460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3560 0 0 {name=MHDR l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3560 0 0 {name=MHDR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 3530 0 1 {name=l127 lab=vdda}
 C {lab_pin.sym} 120 3590 0 1 {name=l128 lab=vtop}
 C {lab_pin.sym} 120 3560 0 1 {name=l129 lab=vdda}
 C {lab_pin.sym} 80 3560 0 0 {name=l130 lab=en_n}
-T {20 mV drop at 15 uA;
-leaks about 1 nA when off} 180 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 550 3560 0 0 {name=RTOP w=0.5u l=21.3u model=rppd body=vssa spiceprefix=X b=3 m=1}
+T {20 mV drop at 5 uA;
+leaks under 1 nA when off} 180 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 550 3560 0 0 {name=RTOP w=0.5u l=64u model=rppd body=vssa spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 550 3530 0 1 {name=l131 lab=vtop}
 C {lab_pin.sym} 550 3590 0 1 {name=l132 lab=vcom}
-T {45 kOhm, with RBOT sets 0.44 of vdda} 630 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1000 3560 0 0 {name=RBOT w=0.5u l=17.3u model=rppd body=vssa spiceprefix=X b=3 m=1}
+T {132 kOhm, with RBOT sets 0.44 of vdda} 630 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 3560 0 0 {name=RBOT w=0.5u l=52u model=rppd body=vssa spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1000 3530 0 1 {name=l133 lab=vcom}
 C {lab_pin.sym} 1000 3590 0 1 {name=l134 lab=vssa}
-T {37 kOhm, 20 kOhm seen from vcom, so the input pair's
-kick settles with 39 ns on CVCOM} 1080 3540 0 0 0.15 0.15 {}
+T {108 kOhm, 241 kOhm in all} 1080 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1450 3560 0 0 {name=CVCOM model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 3530 0 1 {name=l135 lab=vcom}
 C {lab_pin.sym} 1450 3590 0 1 {name=l136 lab=vssa}
@@ -252,3 +251,28 @@ C {lab_pin.sym} 550 3750 0 1 {name=l139 lab=vcom_cmp}
 C {lab_pin.sym} 550 3810 0 1 {name=l140 lab=vssa}
 T {0.5 pF, 100 ns with RCMP;
 more would slow vcom's wake-up} 630 3760 0 0 0.15 0.15 {}
+T {Estimated wire loads} 0 4040 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 100 4140 0 0 {name=CWOUT model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 100 4110 0 1 {name=l141 lab=out}
+C {lab_pin.sym} 100 4170 0 1 {name=l142 lab=vssa}
+T {out to the front end and comparator} 180 4120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 550 4140 0 0 {name=CWBIAS model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 550 4110 0 1 {name=l143 lab=ibias}
+C {lab_pin.sym} 550 4170 0 1 {name=l144 lab=vssa}
+T {ibias across the cell} 630 4120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 4140 0 0 {name=CWBP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 4110 0 1 {name=l145 lab=bp}
+C {lab_pin.sym} 1000 4170 0 1 {name=l146 lab=vssa}
+T {bp to the tail} 1080 4120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1450 4140 0 0 {name=CWCOM model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1450 4110 0 1 {name=l147 lab=vcom}
+C {lab_pin.sym} 1450 4170 0 1 {name=l148 lab=vssa}
+T {vcom to MIN1} 1530 4120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 4360 0 0 {name=CWF1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 100 4330 0 1 {name=l149 lab=f1}
+C {lab_pin.sym} 100 4390 0 1 {name=l150 lab=vssa}
+T {fold nodes, matched} 180 4340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 550 4360 0 0 {name=CWF2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 550 4330 0 1 {name=l151 lab=f2}
+C {lab_pin.sym} 550 4390 0 1 {name=l152 lab=vssa}
+T {matches CWF1} 630 4340 0 0 0.15 0.15 {}

@@ -1,11 +1,8 @@
 * Host, supplies, reference current and sensor pair around sabel_cdc
 
 * Newton's voltage floor at 10 uV, against 0.2 mV of integrator output for 1 fF; with 1 uV the fast
-* conversion from +0.25 pF stopped with "timestep too small" at the rising clock edge at 14.5 us.
-* reltol 1e-3 in place of the configuration's 1e-4 halves the time points. The truncation
-* tolerance stays at the 1 that ngspice sets for a circuit with XSPICE devices, because 2, 3 and
-* 7 met "timestep too small" at the slow corner (doc/design_notes.md).
-.options vntol=1e-5 reltol=1e-3
+* conversion from +0.25 pF stopped with "timestep too small" at the rising clock edge at 14.5 us
+.options vntol=1e-5
 
 * Supplies; vref feeds the reference current so that its power is counted
 vdda vdda 0 {vdd}
@@ -15,12 +12,10 @@ vhost host 0 {vddd}
 
 * Host drivers: 200 ohm sources with 2 ns edges into kit inverters.
 * clk falls on whole microseconds and rises half way; en, cal and rst_n move on falling edges.
-* en rises at t_en, falls at t_off and rises again at t_on2.
 vclk clk_src 0 pulse(0 {vddd} 0 2n 2n 498n 1u)
 rclk clk_src clk_in 200
 xclk clk clk_in host 0 sg13g2_inv_1
-ven en_src 0 pwl(0 {vddd} {t_en} {vddd} {t_en+2n} 0 {t_off} 0 {t_off+2n} {vddd} {t_on2} {vddd}
-+ {t_on2+2n} 0)
+ven en_src 0 pwl(0 {vddd} {t_en} {vddd} {t_en+2n} 0 {t_off} 0 {t_off+2n} {vddd})
 ren en_src en_in 200
 xen en en_in host 0 sg13g2_inv_1
 vcal cal_src 0 pwl(0 {vddd} {t_cal} {vddd} {t_cal+2n} 0)
@@ -31,7 +26,7 @@ rrst rst_src rst_in 200
 xrst rst_n rst_in host 0 sg13g2_inv_1
 
 * Reference current, following en with 0.2 us edges
-iref vref ibias pwl(0 0 {t_en} 0 {t_en+0.2u} 1u {t_off} 1u {t_off+0.2u} 0 {t_on2} 0 {t_on2+0.2u} 1u)
+iref vref ibias pwl(0 0 {t_en} 0 {t_en+0.2u} 1u {t_off} 1u {t_off+0.2u} 0)
 
 * Sensor pair: CS = 3 pF + delta/2, CR = 3 pF - delta/2, delta = offset + cdiff
 rs exc_s plate_s 200
@@ -68,4 +63,3 @@ xrch rch 0 cap_cmim w=3.175u l=3.175u m=1
 * Bench parameters as node voltages, for the .control section
 vpar_cdiff par_cdiff 0 {cdiff*1e12}
 vpar_ten par_ten 0 {t_en*1e6}
-vpar_ton2 par_ton2 0 {t_on2*1e6}

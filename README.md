@@ -104,10 +104,21 @@ bash .ci/run      # installs the Debian and Python packages, then runs make test
 make sim          # the whole converter at typical, then the host's reading of its bitstream
 ```
 
-`make` netlists every cell and builds the logic for d_cosim; `make test` runs pytest and
-`signoff run` on every configuration in `signoff/`.
+`make` netlists every cell, builds the logic for d_cosim and draws the front end, OTA and
+comparator from their Magic scripts in `layout/` into build/layout; `make test` runs pytest and
+`signoff run` on every configuration in `signoff/`: sabel.toml for the rows of the specification,
+and one configuration of kind analog for each drawn block (DRC, LVS, extraction and one row of
+that block). Runs outside CI write their figures into doc/design_notes.md and
+doc/design_review.rst:
 
-Tools: xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys (read_slang), Python 3 with NumPy and
-pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
+| Target | What it runs |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings of crossings/sabel_crossings.toml |
+| `make runs` | the recorded transistor runs: the trim kept through 20 us of power-down, and the slow calibration from +50 fF |
+| `make comp_offset` | comp_block over 30 fixed-seed mismatch samples at typical |
+| `make layout_png` | doc/layout_*.png, pictures of the drawn blocks, made by python/sabel/layout_png.py |
+
+Tools: xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys (read_slang), Magic and KLayout's
+Python module (`$PYTHON_EXE`), Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
 last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which `make test` prints.

@@ -159,6 +159,8 @@ end, OTA and comparator were schematics or extractions.
   vcom still settles from wake-up. The divider now draws 14.7 uA, about 10 uW more. These
   figures come from 12 us runs of the typical conversion deck at +0.25 pF with schematics, cycles
   8 to 11; `settle_tail_mv` in the conversion bench reads the same window over all judged cycles.
+  The divider is back as it landed, because the converter with it and the other changes stopped
+  (simulator stops, below), and ota_vcom_settling stays in signoff/pending.
 - **ota_stability used the transient fallback in phase 2.** Its 1 TOhm servo equals gmin. With
   100 MOhm the operating point converges directly; the bench now checks out against vcom and the
   saturation of the OTA's devices before it prints a margin. The least margin is 4.5 to 5.2 mV of
@@ -235,15 +237,19 @@ within 1.3 degrees of the phase-1 ones in the table.
   and all three blocks extracted, the typical conversion ran (0.80 %, wake-up 2.50 us,
   settle_tail_mv 0.105) but the slow one from -0.4 pF stopped at 61.0 us and the fast one from
   +0.25 pF at 115.5 us.
-- **What stands.** The phase generator is back as it landed, the converter rows simulate the
-  blocks' schematics (signoff/pending says so), and the benches take reltol 1e-3 with trtol 1.
-  The cause of the stops with the extracted core is not found; the next step is to take the
-  extracted blocks in one at a time at the slow corner.
+- **What stands.** The clean-clone `.ci/run` of dc73927, with the landed phase generator, the
+  blocks' schematics without their wire loads, the lower vcom divider and reltol 1e-3, stopped in
+  the typical conversion from +0.25 pF at 111.5 us ("trouble with node ibias") and in one
+  mismatch sample of the typical calibration at 73.5 us. The converter rows therefore simulate
+  the circuit as it landed: the landed phase generator, the schematics with their wire loads,
+  the landed vcom divider and reltol 1e-4. LVS of the drawn blocks compares against build/lvs,
+  the same netlists less their estimated loads. The cause of the stops is not found; the next
+  step is to take the changes in one at a time over whole CI sets at the slow corner.
 
 ## CPU time of the converter runs
 
-The converter benches now run at reltol 1e-3 (benches/include/host.spice) with ngspice's trtol
-of 1. Measured on this 8-core machine, one thread a run, with 8 to 13 other runs going at once:
+The converter benches stay at reltol 1e-4 with ngspice's trtol of 1, as they landed (see the
+simulator stops above). Measured on this 8-core machine, one thread a run, with 8 to 13 other runs going at once:
 
 | Run | Circuit | Options | Simulated | Time | Per simulated us |
 |---|---|---|---|---|---|
