@@ -169,12 +169,13 @@ measurement code beside it. Each repair below has its test or run.
    * - 16
      - The integrator output still moved 0.23 to 0.57 mV in the last 100 ns of phase 2.
      - costs margin of resolution and agreement
-     - Most of that window's movement was the sampling switch's own charge injection as ``samp``
+     - Part of that window's movement was the sampling switch's own charge injection as ``samp``
        opens, which the figure now leaves out: ``settle_tail_mv`` ends 1 ns before ``samp``
-       falls. The true tail, about 0.05 mV at typical, was vcom recovering from the input pair's
-       kick through 59 kOhm. A third of that resistance (20 kOhm, 14.7 uA) brought the tail to 0.015
-       to 0.023 mV in 12 us runs, but is not in the design yet, because the converter with it and
-       the other changes stopped with "timestep too small".
+       falls. The tail itself follows vcom recovering from the input pair's
+       kick through 59 kOhm. Over the judged cycles ``settle_tail_mv`` is 0.21 to 0.56 mV at the
+       three corners (``.ci/run`` of 82792a1). A third of that resistance (20 kOhm, 14.7 uA) gave
+       0.105 mV against 0.309 mV at typical, but is not in the design yet, because the converter
+       with it and the other changes stopped with "timestep too small".
      - ``settle_tail_mv`` of the conversion bench; tests/test_measure.py covers its window;
        ``ota_vcom_settling`` in ``signoff/pending``.
    * - 17

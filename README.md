@@ -27,36 +27,41 @@ on Interface Circuits for CMOS-Integrable Bio-Chemical Sensors"), moved to 1.2 V
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, because no layout is
-drawn yet. They come from the `.ci/run` of commit 31c772c on a clean clone (`signoff run
-signoff/sabel.toml`: its spec/table.md, and `python -m sabel.post` on its run folders for the
-figures of each corner). That run's verdict was SIGNOFF FAIL only because `signoff/pending` still
-listed the stretch resolution row, under which nothing fails; the next commit, 3c4b1b3, moved that
-row to a key of the project's own and changed nothing that is simulated. Its `.ci/run` on a clean
-clone gave the same figures in every run folder and the verdict SIGNOFF OPEN: every row that is not
-met stands in `signoff/pending` because its bench is not built yet.
+The rows of signoff/sabel.toml simulate the schematic netlists with estimated wire loads. The
+front end, OTA and comparator are drawn (layout/), DRC-clean and LVS-matched, and their own
+configurations simulate their extractions, but the converter rows do not use the extractions
+yet: with them in place the slow and fast conversions stopped with "timestep too small"
+(doc/design_notes.md, and `layout_in_converter_rows` in signoff/pending). The figures below come
+from the `.ci/run` of commit 82792a1 on a clean clone (the run folders of `signoff run
+signoff/sabel.toml` and of the three analog configurations).
 
-| Row | Limit | Typical | Slow | Fast | Status |
+| Row | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
-| function_typical: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.015, 0.60 | | | met |
-| conversion: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.015, 0.60 | 0.13, 0.25 | 0.37, 0.18 | met |
-| wake_up, us (+0.25, -0.40 pF) | at most 3 | 1.50, 0.50 | 0.50, 0.50 | 0.50, 0.50 | met |
-| active_power, uW | at most 150 | 73.1, 73.2 | (62.6) | (85.1) | met |
-| calibration: residual, fF (+1.5, -1.7 pF) | at most 40 | 1.33, 13.0 | | | met |
-| calibration_mismatch: worst of 4 samples, fF | at most 40 | 4.9, 17.3 | | | met |
-| calibration_corners (stretch), fF (+1.5, -1.7 pF) | at most 40 | 1.33, 13.0 | 7.7, 14.6 | 6.5, 8.6 | met |
-| ota_gain, dB | at least 60 | 72.8 | 71.1 | 73.2 | met |
-| ota_stability: phase margin, phase 1 and 2, deg | at least 60 | 82.7, 83.1 | 82.5, 83.4 | 82.0, 82.6 | met |
-| powerdown_current, nA (fast, 70 C) | at most 500 | | | 158 | met |
-| resolution, resolution_stretch, model_agreement | | | | | loop model not built yet |
-| logic_bench, logic_reset, flow and slack rows | | | | | benches not built yet |
+| function_typical and conversion: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.015, 0.60 | 0.13, 0.25 | 0.37, 0.18 | schematic |
+| wake_up, us (+0.25, -0.40 pF) | at most 3 | 1.50, 0.50 | 0.50, 0.50 | 0.50, 0.50 | schematic |
+| calibration: residual after the check step, fF (+1.5, -1.7 pF) | at most 40 | 1.34, 13.0 | | | schematic |
+The rest of that run (the calibration at slow and fast and over the four mismatch samples, the
+OTA's gain and stability rows with the booster, power-down and the planted faults) was still
+running when this was written, and its figures are in its own report, not here. The drawn
+blocks' own rows, from `signoff run signoff/sabel_ota.toml`, `sabel_fe.toml` and
+`sabel_comp.toml` on the same tree (SIGNOFF PASS on each, DRC clean and LVS matched):
 
-Active power is a row at typical only; the slow and fast figures in brackets are printed by the same
-bench and judged by nothing. The conversion bench also prints, over the 128 judged cycles, CQ's plate
-movement between the strobe and p2 opening (`cq_move_mv`, 0.09 to 0.75 mV: coupling onto a plate
-that its driver holds at a rail, where a steering error would move it by VDDA) and the integrator's
-step across the strobe (`strobe_step_mv`, 0.005 to 0.019 mV of comparator kickback). The planted
-fault (`tests/faults/vcom_header_polarity.patch`) was caught by powerdown_current in the same run.
+| Row (configuration) | Limit | Typical | Slow | Fast | Netlist |
+|---|---|---|---|---|---|
+| ota_gain (sabel_ota), dB | at least 60 | 72.8 | 71.1 | 73.3 | extracted |
+| cq_step (sabel_fe, with the drawn OTA), mV per V | 95.0 to 104.5 | 101.7 | 101.2 | 102.1 | extracted |
+| decision_time (sabel_comp), ns | at most 5 | 2.28 | 3.31 | 1.68 | extracted |
+
+The pictures doc/layout_sabel_fe.png, doc/layout_sabel_ota.png and doc/layout_sabel_comp.png are
+written by `make layout_png` (python/sabel/layout_png.py) from the built layouts.
+
+The conversion bench also prints, over the 128 judged cycles, CQ's plate movement between the
+strobe and p2 opening (`cq_move_mv`, 0.09 to 0.75 mV of coupling onto a plate that its driver
+holds at a rail), the integrator's step across the strobe (`strobe_step_mv`, 0.005 to 0.019 mV of
+kickback) and the largest movement of the integrator output in the 100 ns before the sampling
+switch opens (`settle_tail_mv`, 0.21 to 0.56 mV). The last one is the settling tail of phase 2,
+which a vcom divider of a third of the resistance cut to 0.105 mV in a typical run; that divider
+is not in the design yet (`ota_vcom_settling` in signoff/pending).
 
 ## How it works
 
@@ -74,7 +79,10 @@ latch that is open in phase 1 only, so CQ never moves while CI is connected.
 A calibration starts when the host raises `cal`. No earlier than the fourth cycle after `en` rose,
 seven search steps of eight cycles each (reset, six cycles integrating CS - CR - DAC with CQ still,
 one decision) set the DAC code, with a half unit driven during the search so that the kept code
-rounds to the nearest unit. The code is kept through power-down and cleared only by `rst_n`.
+rounds to the nearest unit. One more eight-cycle step then integrates with the kept code, no half
+unit and CQ still, so that the residual offset can be read from the integrator (the calibration
+bench reads |dV|*CI/(6*VDDA) over its six integrating cycles), and `busy` falls at its end, 64
+cycles after the search began. The code is kept through power-down and cleared only by `rst_n`.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -88,7 +96,7 @@ rounds to the nearest unit. The code is kept through power-down and cleared only
 | exc_s, exc_r | out | excitation plates of CS and CR |
 | sense | inout | common electrode of the sensor pair |
 | dout | out | bitstream, 1 when CQ was subtracted; changes after the falling clock edge |
-| busy | out | high from a calibration request to the end of the search |
+| busy | out | high from a calibration request to the end of the check step after the search |
 | trim[6:0] | out | calibration code, two's complement, 31.25 fF per unit at typical |
 
 The blocks are xschem schematics in `xschem/` (sabel_fe, sabel_ota, sabel_comp, sabel_caldac,

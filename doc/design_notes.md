@@ -159,6 +159,9 @@ end, OTA and comparator were schematics or extractions.
   vcom still settles from wake-up. The divider now draws 14.7 uA, about 10 uW more. These
   figures come from 12 us runs of the typical conversion deck at +0.25 pF with schematics, cycles
   8 to 11; `settle_tail_mv` in the conversion bench reads the same window over all judged cycles.
+  Over all 128 judged cycles the figure is larger: 0.21 to 0.56 mV with the landed divider at the
+  three corners (`.ci/run` of 82792a1), and 0.105 mV against 0.309 mV at typical from +0.25 pF
+  with the lower divider (and the extracted core, run folder build/t2_typ of b555f21).
   The divider is back as it landed, because the converter with it and the other changes stopped
   (simulator stops, below), and ota_vcom_settling stays in signoff/pending.
 - **ota_stability used the transient fallback in phase 2.** Its 1 TOhm servo equals gmin. With
