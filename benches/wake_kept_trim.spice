@@ -14,6 +14,7 @@ sx plate_s plate_x step_on 0 sensor_step
 .model sensor_step sw vt=0.5 vh=0.1 ron=200 roff=1e12
 vstep step_on 0 pwl(0 0 86u 0 86.01u 1)
 vpar_cstep par_cstep 0 {cstep*1e12}
+vpar_ton2 par_ton2 0 {t_on2*1e6}
 
 .control
 save v(clk) v(dout) v(en) v(busy) v(vdda) v(par_cstep) v(par_ton2) i(vrcq)

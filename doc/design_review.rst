@@ -26,8 +26,12 @@ First review
      - ``rst_n`` alone clears the trim; ``en`` low holds the sequencer, ``busy`` and ``dout``; a
        ``cal`` made while ``en`` is low is kept.
      - Icarus testbench (tests/ctrl): trim kept across ``en`` low, cleared by ``rst_n`` only, a
-       request made asleep runs after wake-up. The recorded transistor run (calibrate, 20 us off,
-       convert) comes later and is listed in ``signoff/pending``.
+       request made asleep runs after wake-up. The recorded transistor run (``make runs``, run
+       folder build/runs/wake_kept_trim on the tree of aa9bcb1 with the host's second ``en`` edge,
+       schematics, typical) calibrates at +1.5 pF, holds ``en`` low from 76 to 96 us while CS
+       steps by +0.25 pF, and converts with the kept trim: ``busy`` stays low after the second
+       edge, the density error is 0.015 % and every 128-cycle window from 0.5 us after ``en`` on
+       meets the row.
    * - 2
      - A search started together with ``en`` ran its first step while vcom settled, putting 77 fF
        (typical) to 270 fF (slow) of false charge into CI, so +50 fF ended at trim -1.
@@ -36,7 +40,8 @@ First review
        request.
      - Icarus testbench (wake delay); calibration bench raises ``cal`` with ``en``. The recorded
        slow-corner run (``make runs``, run folder build/runs/small_offset_slow of commit b555f21,
-       front end, OTA and comparator extracted) leaves 15.8 fF after the check step from +50 fF.
+       front end, OTA and comparator extracted) leaves 15.8 fF after the check step from +50 fF,
+       and the same target on the schematics of aa9bcb1 (build/runs/small_offset_slow) 16.3 fF.
    * - 3
      - CQ was steered by the comparator's bit directly, which changes at the strobe while p2 is still
        closed, so a bit change flipped CQ's plate into a live integrator.

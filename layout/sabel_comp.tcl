@@ -117,8 +117,10 @@ proc link {net x chans {layer metal3} {extra {}}} {
     lappend links [list $net $x $chans $layer $extra]
 }
 
-# Channels, from the bottom up. Each pair track has a neighbour of the same kind on its
-# outer side (vssa shields, a second tail track), so that p and m see the same coupling.
+# Channels, from the bottom up. Each hold and di track has a neighbour of the same kind on
+# its outer side (vssa shields, a second tail track), so that p and m see the same coupling.
+# The x tracks are minimum-width fourth metal without shields, to keep the x nodes light.
+# L serves the left half of the latch and C the right half and the SR latch.
 track K hold_p 4.45
 track K hold_m 4.45
 
@@ -136,34 +138,31 @@ track A2 vssa 12.8
 
 track B strobe 20.5
 track B tail 21.1
-track B di_p 21.7
-track B di_m 22.3
-track B2 tail 22.9
+track B di_p 21.9
+track B di_m 22.9
+track B2 tail 23.7
 
-track C di_p 26.9
-track C di_m 26.9
-track C1 vssa 27.5
-track C x_p 28.1
-track C2 vssa 28.7
-track C x_m 29.3
-track C3 vssa 29.9
+track L x_p 27.3
+track L x_m 28.9
+track C x_p 28.9
+track C x_m 27.3
 
-track D strobe 33.5
-track D vdda 34.1
+track D strobe 32.3
+track D vdda 32.9
 
 track G vssa 22.1
 track E bit 25.1
 track E q_dummy 25.1
+track E qb 25.1
 track E q 25.7
-track E qb 26.3
-track E x_p_n 26.9
-track E x_m_n 30.5
-track E set 31.1
-track E rst 31.7
-track E set_a 32.3
-track E rst_a 32.3
-track E q_a 32.3
-track E qb_a 32.3
+track E rst 26.3
+track E x_m_n 26.9
+track E x_p_n 29.3
+track E set 29.9
+track E set_a 30.5
+track E rst_a 30.5
+track E q_a 31.1
+track E qb_a 31.1
 track H vdda 36.3
 
 # Sampling switches
@@ -183,73 +182,91 @@ foreach {x gate net hold} {-5.7 -0.44 di_p hold_p -2.6 0.44 di_m hold_m 2.6 -0.4
 }
 dev $n 5 0.13 2 0 16.6 t {-0.955 0.955} strobe B {{vssa {A2 A1 A}} {tail {B B2}} {vssa {A2 A1 A}}}
 
-# Latch nmos pair
-dev $n 2 0.5 1 -4.0 24.6 t {0} x_m C {{di_p B} {x_p C}}
-dev $n 2 0.5 1 -1.6 24.6 t {0} x_p C {{di_m B} {x_m C}}
-dev $n 2 0.5 1 1.6 24.6 t {0} x_p C {{x_m C} {di_m B}}
-dev $n 2 0.5 1 4.0 24.6 t {0} x_m C {{x_p C} {di_p B}}
+# Latch nmos pair. Each gate contact sits over the device's own source, away from the
+# other x node's drain.
+dev $n 2 0.5 1 -4.0 24.6 t {-0.44} x_m L {{di_p B} {x_p L}}
+dev $n 2 0.5 1 -1.6 24.6 t {0.44} x_p L {{x_m L} {di_m B}}
+dev $n 2 0.5 1 1.6 24.6 t {-0.44} x_p C {{di_m B} {x_m C}}
+dev $n 2 0.5 1 4.0 24.6 t {0.44} x_m C {{x_p C} {di_p B}}
 
 # Latch pmos pair above the nmos pair, and the reset switches
-dev $p 1 0.13 1 -7.2 31.7 t {-0.7} strobe D {{di_p C} {vdda D}}
-dev $p 1 0.13 1 -5.6 31.7 t {-0.7} strobe D {{x_p C} {vdda D}}
-dev $p 1 0.5 1 -4.0 31.7 b {0} x_m C {{vdda D} {x_p C}}
-dev $p 1 0.5 1 -1.6 31.7 b {0} x_p C {{vdda D} {x_m C}}
-dev $p 1 0.5 1 1.6 31.7 b {0} x_p C {{x_m C} {vdda D}}
-dev $p 1 0.5 1 4.0 31.7 b {0} x_m C {{x_p C} {vdda D}}
-dev $p 1 0.13 1 5.6 31.7 t {0.7} strobe D {{vdda D} {x_m C}}
-dev $p 1 0.13 1 7.2 31.7 t {0.7} strobe D {{vdda D} {di_m C}}
-rect nwell -8.2 30.85 8.2 34.6
-tie n vdda D -7.8 7.8 34.1
+dev $p 1 0.13 1 -7.2 30.5 t {-0.7} strobe D {{di_p B} {vdda D}}
+dev $p 1 0.13 1 -5.6 30.5 t {-0.7} strobe D {{x_p L} {vdda D}}
+dev $p 1 0.5 1 -4.0 30.5 b {-0.44} x_m L {{vdda D} {x_p L}}
+dev $p 1 0.5 1 -1.6 30.5 b {0.44} x_p L {{x_m L} {vdda D}}
+dev $p 1 0.5 1 1.6 30.5 b {-0.44} x_p C {{vdda D} {x_m C}}
+dev $p 1 0.5 1 4.0 30.5 b {0.44} x_m C {{x_p C} {vdda D}}
+dev $p 1 0.13 1 5.6 30.5 t {0.7} strobe D {{vdda D} {x_m C}}
+dev $p 1 0.13 1 7.2 30.5 t {0.7} strobe D {{vdda D} {di_m B}}
+rect nwell -8.2 29.65 8.2 33.4
+tie n vdda D -7.8 7.8 32.9
 
-# SR latch and output stage, one column for each pmos and nmos pair
-set column 0
-foreach {wp wn gate pleft pright nleft} {
-    0.5 0.3 x_p   x_p_n vdda  x_p_n
-    1   0.3 x_p   set_a vdda  set
-    1   0.3 x_m_n set   set_a set
-    0.5 0.3 x_m   x_m_n vdda  x_m_n
-    1   0.3 x_m   rst_a vdda  rst
-    1   0.3 x_p_n rst   rst_a rst
-    1   0.5 set   qb_a  vdda  qb
-    1   0.5 q     qb    qb_a  qb
-    1   0.5 rst   q_a   vdda  q
-    1   0.5 qb    q     q_a   q
-    2   1   qb    bit   vdda  bit
-    2   1   q     q_dummy vdda q_dummy
+# SR latch and output stage, one column for each pmos and nmos pair. The six input columns
+# are mirrored about their middle, so that x_p and x_m see the same neighbours.
+foreach {x wp wn gate pleft pright nleft flip} {
+    14.35 0.5 0.3 x_p   x_p_n vdda  x_p_n   0
+    17.05 1   0.3 x_p   set_a vdda  set     0
+    18.85 1   0.3 x_m_n set   set_a set     0
+    20.65 1   0.3 x_p_n rst   rst_a rst     1
+    22.45 1   0.3 x_m   rst_a vdda  rst     1
+    25.15 0.5 0.3 x_m   x_m_n vdda  x_m_n   1
+    31.1  1   0.5 set   qb_a  vdda  qb      0
+    32.9  1   0.5 q     qb    qb_a  qb      0
+    34.7  1   0.5 rst   q_a   vdda  q       0
+    36.5  1   0.5 qb    q     q_a   q       0
+    38.3  2   1   qb    bit   vdda  bit     0
+    40.1  2   1   q     q_dummy vdda q_dummy 0
 } {
-    set x [expr {12.6 + 1.6 * $column}]
-    set pch [expr {$pright eq "vdda" ? "H" : "E"}]
     set gch [expr {$gate in {x_p x_m} ? "C" : "E"}]
-    dev $p $wp 0.13 1 $x 34.6 b {-0.7} $gate $gch [list [list $pleft E] [list $pright $pch]]
-    dev $n $wn 0.13 1 $x 23.3 t {-0.7} $gate $gch [list [list $nleft E] {vssa G}]
-    incr column
+    set pstrips {}
+    foreach net [list $pleft $pright] {
+        lappend pstrips [list $net [expr {$net eq "vdda" ? "H" : "E"}]]
+    }
+    set nstrips [list [list $nleft E] {vssa G}]
+    # x gate contacts stand further off, so that their long lines keep clear of the strips
+    set offset [expr {$gch eq "C" ? -1.35 : -0.9}]
+    if {$flip} {
+        set pstrips [lreverse $pstrips]
+        set nstrips [lreverse $nstrips]
+        set offset [expr {-$offset}]
+    }
+    dev $p $wp 0.13 1 $x 34.6 b [list $offset] $gate $gch $pstrips
+    dev $n $wn 0.13 1 $x 23.3 t [list $offset] $gate $gch $nstrips
 }
-rect nwell 11.4 33.25 31.2 36.8
-tie p vssa G 11.8 30.8 22.1
-tie n vdda H 11.8 30.8 36.3
+rect nwell 11.4 33.25 41.3 36.8
+tie p vssa G 11.8 40.9 22.1
+tie n vdda H 11.8 40.9 36.3
 
 # Links at the sides of the core, mirrored for the p and m halves. The shorter link of
 # each pair gets a stub, so both have the same length. A third-metal vssa line outside the
 # strobe links keeps them from coupling into the SR latch, which sits on one side only.
 link hold_p -8.6 {K A} metal3 12.2
 link hold_m 8.6 {K A}
-link di_p -8.6 {B C}
-link di_m 8.6 {B C} metal3 21.7
+link di_m 7.46 {B} metal3 21.9
 link strobe -9.3 {B D}
 link strobe 9.3 {B D}
-link vssa -10.2 {A C1 C2 C3} metal4 -4.75
-link vssa 10.2 {A G C1 C2 C3} metal4 -4.75
-link vssa -10.2 {A C3}
-link vssa 10.2 {A C3}
+link vssa -10.2 {A} metal4 -4.75
+link vssa 10.2 {A G} metal4 -4.75
+link vssa -10.2 {A} metal3 29.9
+link vssa 10.2 {A} metal3 29.9
 link vdda -11.2 {S D} metal4
-link vdda 11.2 {S D H} metal4
+link vdda 10.7 {S D H}
+
+# vdda and vssa lines beside the x_m input columns, mirroring those beside the x_p columns
+link vdda 28.8 {S H}
+link vssa 29.3 {G} metal3 29.9
+
+# rst sits below the x tracks and set above them, mirrored about their middle. The rst
+# strip of the x_m input gate gets a stub up to the set level, so that it crosses the x
+# tracks as the set strip of the x_p input gate does.
+link rst 22.705 {E} metal3 29.9
 
 # Pair tracks that must match in length: mirrored extents about x = 0, or one common extent;
 # their shields and second tail track cover the same span
 set mirrored {A hold_p hold_m B di_p di_m}
-set common {C x_p x_m}
+set common {E x_p_n x_m_n}
 set covers {A1,vssa {A,hold_p A,hold_m} A2,vssa {A,hold_p A,hold_m} B,tail {B,di_p B,di_m}
-    B2,tail {B,di_p B,di_m} C1,vssa {C,x_p} C2,vssa {C,x_p} C3,vssa {C,x_p}}
+    B2,tail {B,di_p B,di_m}}
 
 # Hold capacitors: bottom plate tabs to the vssa columns, top plates up to the hold links
 set mim [magic::gencell_makecell sg13g2::cap_cmim w 5.77 l 5.77]
@@ -290,9 +307,24 @@ foreach {chan a b} $mirrored {
     set extent($chan,$b) {}
     foreach x $both {lappend extent($chan,$b) [expr {-$x}]}
 }
-# The x tracks run out to the left vssa column as they do on the right, so that both
-# strobe links cross them
-lappend extent(C,x_p) -10.2
+# set and rst both run out under all four x input gates
+lappend extent(E,set) 12.85
+lappend extent(E,rst) 12.85
+
+# The x tracks change places at x = 0, so that each is as often next to the nwell as to
+# the nmos side. x_p jogs up on fourth metal, x_m crosses over it on fifth.
+lappend extent(L,x_p) 0
+lappend extent(L,x_m) -1.0 -5.86
+lappend extent(C,x_p) 0
+lappend extent(C,x_m) 1.0
+set far [tcl::mathfunc::max {*}$extent(C,x_p) {*}$extent(C,x_m)]
+lappend extent(C,x_p) $far
+lappend extent(C,x_m) $far
+rect metal4 -0.1 27.15 0.1 29.05
+foreach {x y} {-1.0 28.9 1.0 27.3} {square via4 $x $y 0.1}
+rect metal5 -1.1 28.0 -0.9 29.05
+rect metal5 -1.1 28.0 1.1 28.2
+rect metal5 0.9 27.15 1.1 28.2
 foreach {chan a b} $common {
     set both [concat $extent($chan,$a) $extent($chan,$b)]
     set extent($chan,$a) $both
@@ -308,7 +340,9 @@ foreach name [array names tracks] {
     set lo [expr {[tcl::mathfunc::min {*}$extent($name)] - 0.15}]
     set hi [expr {max([tcl::mathfunc::max {*}$extent($name)] + 0.15, $lo + 0.5)}]
     set start($name) $lo
-    rect metal2 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
+    set half [expr {$name in {C,x_p C,x_m L,x_p L,x_m B,di_p B,di_m} ? 0.1 : 0.15}]
+    set layer [expr {[regexp {^[CL],} $name] ? "metal4" : "metal2"}]
+    rect $layer $lo [expr {$y - $half}] $hi [expr {$y + $half}]
 }
 
 foreach terminal $terminals {
@@ -317,7 +351,7 @@ foreach terminal $terminals {
     set ys [list $y]
     foreach chan $chans {
         set ty $tracks($chan,$net)
-        square via2 $x $ty 0.1
+        square [expr {$chan in {C L} ? "via3" : "via2"}] $x $ty 0.1
         lappend ys $ty
     }
     rect metal3 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
@@ -330,7 +364,11 @@ foreach l $links {
         set ty $tracks($chan,$net)
         lappend ys $ty
         if {$layer eq "metal3"} {
-            if {![string match K* $chan]} {square via2 $x $ty 0.1}
+            if {$chan in {C L}} {
+                square via3 $x $ty 0.1
+            } elseif {![string match K* $chan]} {
+                square via2 $x $ty 0.1
+            }
         } else {
             stack24 $x $ty
         }

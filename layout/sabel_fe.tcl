@@ -76,8 +76,19 @@ for {set i 0} {$i < 6} {incr i} {
     }
 }
 
-# active bottom plates share one qplate sheet
-r m5 [expr {[ux 1] - 2.855}] [expr {[uy 1] - 2.855}] [expr {[ux 4] + 2.855}] [expr {[uy 4] + 2.855}]
+# active bottom plates: a Metal5 strap down each column, joined on Metal4 under the dummy row
+# We keep qplate out of the gaps between the units, because a full sheet there couples about 5 fF
+# to the sum strips and top plates and raises CQ by 1 %. The straps run along the unit corners,
+# where no top-plate edge faces them. The Via4 drops sit in the gap below the first row, because
+# Via4 must stay 0.81 um from every MIM plate.
+set qbus_y [expr {([uy 0] + [uy 1]) / 2.0}]
+foreach i {1 2 3 4} {
+    set x [expr {[ux $i] + 2.5}]
+    r m5 [expr {$x - 0.15}] [expr {$qbus_y - 0.2}] [expr {$x + 0.15}] [uy 4]
+    sq via4 $x $qbus_y 0.1
+    r m4 [expr {$x - 0.15}] [expr {[uy 0] - 0.15}] [expr {$x + 0.15}] [expr {$qbus_y + 0.15}]
+}
+r m4 [expr {[ux 1] + 2.35}] [expr {[uy 0] - 0.15}] [expr {[ux 4] + 2.65}] [expr {[uy 0] + 0.15}]
 
 # dummy bottom plates share a vssa ring, widened outwards for the top-plate vias
 set ring_x1 [expr {[ux 0] - $cq_half - 2.4}]
@@ -341,15 +352,14 @@ r m2 [expr {$sx + 15.58}] [expr {$sy + 1.56}] [expr {$sx + 16.58}] [expr {$sy + 
 r via1 [expr {$sx + 15.73}] [expr {$sy + 1.61}] [expr {$sx + 15.93}] [expr {$sy + 1.81}]
 r via2 [expr {$sx + 16.23}] [expr {$sy + 1.65}] [expr {$sx + 16.43}] [expr {$sy + 1.85}]
 
-# driver output up to the qplate sheet
+# driver output up to the qplate bus
 set qx [expr {$sx + 17.28}]
 r via1 [expr {$qx - 0.1}] [expr {$sy + 1.15}] [expr {$qx + 0.1}] [expr {$sy + 1.35}]
 r m2 [expr {$qx - 0.15}] [expr {$sy + 1.1}] [expr {$qx + 0.15}] [expr {$sy + 1.7}]
 r via2 [expr {$qx - 0.1}] [expr {$sy + 1.45}] [expr {$qx + 0.1}] [expr {$sy + 1.65}]
 r m3 [expr {$qx - 0.15}] [expr {$sy + 1.4}] [expr {$qx + 0.15}] [expr {$sy + 2.0}]
 r via3 [expr {$qx - 0.1}] [expr {$sy + 1.75}] [expr {$qx + 0.1}] [expr {$sy + 1.95}]
-r m4 [expr {$qx - 0.15}] [expr {$sy + 1.7}] [expr {$qx + 0.15}] [expr {[uy 1] + 0.15}]
-sq via4 $qx [uy 1] 0.1
+r m4 [expr {$qx - 0.15}] [expr {$sy + 1.7}] [expr {$qx + 0.15}] [expr {[uy 0] + 0.15}]
 
 # dummy ring down to vssa
 set dx 42.0

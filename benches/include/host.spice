@@ -12,10 +12,12 @@ vhost host 0 {vddd}
 
 * Host drivers: 200 ohm sources with 2 ns edges into kit inverters.
 * clk falls on whole microseconds and rises half way; en, cal and rst_n move on falling edges.
+* en rises at t_en, falls at t_off and rises again at t_on2.
 vclk clk_src 0 pulse(0 {vddd} 0 2n 2n 498n 1u)
 rclk clk_src clk_in 200
 xclk clk clk_in host 0 sg13g2_inv_1
-ven en_src 0 pwl(0 {vddd} {t_en} {vddd} {t_en+2n} 0 {t_off} 0 {t_off+2n} {vddd})
+ven en_src 0 pwl(0 {vddd} {t_en} {vddd} {t_en+2n} 0 {t_off} 0 {t_off+2n} {vddd} {t_on2} {vddd}
++ {t_on2+2n} 0)
 ren en_src en_in 200
 xen en en_in host 0 sg13g2_inv_1
 vcal cal_src 0 pwl(0 {vddd} {t_cal} {vddd} {t_cal+2n} 0)
@@ -26,7 +28,7 @@ rrst rst_src rst_in 200
 xrst rst_n rst_in host 0 sg13g2_inv_1
 
 * Reference current, following en with 0.2 us edges
-iref vref ibias pwl(0 0 {t_en} 0 {t_en+0.2u} 1u {t_off} 1u {t_off+0.2u} 0)
+iref vref ibias pwl(0 0 {t_en} 0 {t_en+0.2u} 1u {t_off} 1u {t_off+0.2u} 0 {t_on2} 0 {t_on2+0.2u} 1u)
 
 * Sensor pair: CS = 3 pF + delta/2, CR = 3 pF - delta/2, delta = offset + cdiff
 rs exc_s plate_s 200

@@ -195,16 +195,51 @@ end, OTA and comparator were schematics or extractions.
   (schematic 0 mV) from uneven coupling of di_p/di_m and x_p/x_m to their neighbours, and its x
   nodes carry 22 fF of wiring against the 2 fF estimate, so a decision at a common mode of 0.4 of
   vdda takes 6.9 ns at the slow corner (schematic 3.6 ns). The row's decision at 0.5 of vdda is
-  3.3 ns. The di tracks next to the reset switches are the next thing to move.
+  3.3 ns. The x tracks are now minimum-width fourth metal without shields, swap places half
+  way, and have mirrored neighbours; the latch gate contacts sit over their own sources, the SR
+  latch's input columns are mirrored, and the di tracks no longer run beside the reset
+  switches. The x nodes carry 11.8 fF and the di nodes 7.4 fF (before 23.5 and 10.5 fF), and the
+  systematic offset is within 0.3 mV at every corner and common mode (comp_block on the
+  extraction, `signoff sim` in a clone of aa9bcb1 with the change). The decision at 0.4 of vdda
+  takes 5.29 ns at slow and 6.26 ns at ss, 0 C, 1.08 V with bcs passives (before 6.92 and
+  8.19 ns), against 4.54 ns for the schematic at the latter. At about 0.15 ns a femtofarad, 5 ns
+  there needs the SR latch's input gates beside the latch core, a new floorplan. The cell grew
+  from 1,779 to 2,200 um2. Note that the offset moves by 4 to 5 mV for each femtofarad of
+  difference between x_p and x_m, so every later edit near those nets must keep them equal.
+- **CQ read 2 % high on the extraction.** The front end's `cq_step_mv_per_v` was 101.74 at
+  typical on the extraction against 99.88 on the schematic, because 11.7 fF coupled qplate to
+  sum. Most of it (4.8 fF) came from the Metal5 qplate sheet that filled the gaps of the CQ array,
+  facing the top-plate edges and the sum strips. The sheet is now one narrow strap per column
+  along the unit corners, joined on Metal4 under the dummy row. The coupling fell to 6.9 fF and
+  the figure to 100.79 (slow 100.36 against 99.55, fast 101.09 against 100.09), from `signoff
+  sim` of sabel_fe_layout in a clone of aa9bcb1 with the change. About 6.6 fF of what is left is
+  Magic's fringe between each kit MIM unit's top plate and its own bottom-plate margin (0.41 fF a
+  unit), which the model's sidewall term may already count. In the whole converter with the old
+  drawing, the typical conversion from -0.4 pF read 0.96 % against 0.60 % on the schematics, and
+  the 128-cycle window that starts 2.5 us after en missed 1.5 %, so the wake-up read 3.5 us
+  against a limit of 3 us. A CQ 2 % high expects 13.8 ones in 128 where the replica expects 12.8,
+  and the windows held 14 and 15, so the drawn front end must carry this fix before it goes into
+  the converter rows.
 - **Extraction is slower to simulate.** The front end's 20 dummy MIM units each add a node, and
   the extractions add about 1.4 pF of coupling capacitance in some 1,000 capacitors.
+
+### Comparator offset over mismatch
+
+`make comp_offset` ran comp_block at typical over 30 mismatch samples (seeds 1 to 30) on the
+schematic comparator, on the tree of aa9bcb1 (build/runs/comp_offset). The offset is -0.03 mV
+on average with a standard deviation of 2.79 mV, from -5.82 to +6.62 mV. A search step
+integrates six cycles before its decision, so an offset Vos at the integrator output moves the
+decision by Vos·CI/(6·VDDA) of capacitance, 0.69 fF per mV. Three standard deviations are 5.8 fF
+and the worst sample 4.6 fF of the 40 fF that the calibration residual may reach.
 
 ### Crossings
 
 `make crossings` runs each block's shortest bench at the seven crossings of
 crossings/sabel_crossings.toml, with the front end, OTA and comparator extracted (run folder
 build/crossings of commit 6218087 plus the pending list). Every bench ran at every crossing, and
-only the two cases below miss anything; both stand in signoff/pending.
+only the two cases below miss anything; both stand in signoff/pending. The comparator and front
+end were drawn again later (see the drawn blocks above), so their columns here belong to the
+earlier drawings; `make crossings` was not run again on the new ones.
 
 | Crossing | OTA gain, dB | Main / booster margin, deg | Comparator decision, ns (cm 0.4) | Comparator offset, mV | Non-overlap, ns | DAC bit error, % |
 |---|---|---|---|---|---|---|
@@ -246,8 +281,65 @@ within 1.3 degrees of the phase-1 ones in the table.
   mismatch sample of the typical calibration at 73.5 us. The converter rows therefore simulate
   the circuit as it landed: the landed phase generator, the schematics with their wire loads,
   the landed vcom divider and reltol 1e-4. LVS of the drawn blocks compares against build/lvs,
-  the same netlists less their estimated loads. The cause of the stops is not found; the next
-  step is to take the changes in one at a time over whole CI sets at the slow corner.
+  the same netlists less their estimated loads. The cause is in the next section.
+
+### Cause of the simulator stops
+
+The runs below were made in /tmp outside CI on the tree of aa9bcb1, with the front end, OTA and
+comparator extracted (the layout keys of 6218087 added to signoff/sabel.toml), reltol 1e-3 and
+`noopiter` (see the operating point below). Each stop is reproducible: the same deck run again
+stopped at the same time.
+
+| Run | Stop |
+|---|---|
+| A: slow conversion from -0.4 pF | 36.0 us |
+| A with `.options klu` | 21.53 us |
+| A with ideal resistors in place of every rppd | 32.53 us |
+| B: slow conversion from +0.25 pF | 51.03 us |
+| typical conversion from +0.25 pF on dc73927 (schematics, reltol 1e-3, `noopiter`) | 98.02 us |
+| slow conversion from -0.4 pF on 6218087 (`noopiter`) | 120.5 us |
+
+- **Every stop is a NaN.** With `set ngdebug`, ngspice reports every node voltage as NaN
+  before the message "Timestep too small ... cause unrecorded". The NaN node stops the Newton
+  loop without naming a trouble node, which is why the earlier logs named none.
+- **The NaN comes from the kit's PSP model.** We preloaded a small library into ngspice that
+  unmasks the invalid-operation trap once the operating point is done and prints the faulting
+  code and the instance name from the stack. In the five runs we trapped (all but A itself) the
+  first invalid operation was a square root of a negative number in psp103.osdi, in a different
+  transistor each time (the int_rst inverter of the logic, two comparator devices, the p2d_n
+  buffer, a DAC gate). In A with
+  KLU the argument was 1 - 2ψ*/(Vbi - Vjsrh) of the JUNCAP2 SRH current, 0.06199724 over
+  0.06199722, which only rounds negative at a junction voltage of order 1e8 V.
+- **How the iterates get there.** A second preloaded library wrapped the model's evaluation and
+  printed the terminal voltages ngspice hands each PSP instance (A with KLU). The steps had grown
+  to 4.4 ns in the quiet stretch 33 ns after the rising clock edge, and the next attempt (4.7 ns)
+  spans the moment the phase generator's p2 delay node crosses its inverter's threshold. Within
+  three Newton iterations the p1 gate and its PMOS stack sit at 4.8 and 5.8 V, by iteration 28
+  nodes of the OTA and comparator sit at -96 V and +347 V, and the attempt ends in NaN after
+  about 100 iterations. PSP103 in the kit has no Newton limiting, so nothing pulls the
+  iterates back.
+- **Why the step never recovers.** After a failed attempt ngspice cuts the step by 8 and starts
+  again from the last iterate. The built-in device models predict their voltages from the
+  accepted history on such a retry, but the OSDI models read the solution vector as it is, here
+  NaN. Every retry down to delmin therefore fails in its first iteration, which is why the step
+  falls from nanoseconds to delmin/8 in one go, at any step size and with either solver.
+- **Why reltol 1e-3 and the extractions stop more often.** Both let the steps grow larger
+  before a delayed edge of the phase generator, so more attempts span a whole cascade of logic
+  switching. A maximum step bounds that: with 5 ns, A ran through but B stopped at 109.5 us;
+  with 2 ns both ran through, at 8.0 and 8.3 s per simulated us with four runs at once, which is
+  no faster than reltol 1e-4 with the 50 ns maximum step. So neither a smaller step nor a looser
+  tolerance gives the speed-up safely, and the extractions cost more on top (11.7 s per
+  simulated us for the typical conversion from -0.4 pF at reltol 1e-4, against about 7 s for the
+  schematics in the clean-clone run of 82792a1).
+- **The operating point.** At the slow corner the direct Newton solve of the extracted core
+  gives NaN in its first iterations (the kit's mux2 alone does this at ss), gmin and source
+  stepping fail, and the transient operating point stopped with "timestep too small". With
+  `noopiter` ngspice goes straight to gmin stepping, which converged. The rows keep the
+  schematics, whose operating point converges by source stepping, so the option is not set.
+- **What would fix it.** A model or simulator that limits the Newton step of PSP, or that
+  restarts a failed attempt from the accepted solution, would end these stops. Neither is ours
+  to change, so the converter rows stay at reltol 1e-4 on the schematics, which ran every CI run
+  so far without a stop, and the extracted core and the speed-up stay open in signoff/pending.
 
 ## CPU time of the converter runs
 
@@ -269,9 +361,20 @@ comparison of the typical conversion, whose reltol 1e-4 twin of the changed circ
 41.0 us. Over the first 12 us at typical the integrator output at the end of each phase 2 stayed
 within 0.010 mV of the reltol 1e-4 run, with the same bits.
 
-The issue's aim was twice the speed with the extracted core. With the schematics reltol 1e-3
+The aim was twice the speed with the extracted core. With the schematics reltol 1e-3
 gives a factor of 1.7 (12 us) to 2.05 (137 us); with the extracted core the runs were slower (41 us of the typical
 conversion took 6 min 8 s under the same load) and stopped at two corners, so the aim is not met.
+
+The host sources got their second rising edge of en back (t_on2, for the recorded run with the
+kept trim). Every converter bench sets t_on2 after its end, so the change adds no breakpoint. In
+one sitting, with three other runs going, the typical conversion from +0.25 pF took 1,088 s on
+the changed tree and 1,074 s on aa9bcb1 (7.9 and 7.8 s per simulated us), and the two waveform
+files were byte for byte the same.
+
+| Run (16:02 sitting) | Circuit | Options | Simulated | Time | Per simulated us |
+|---|---|---|---|---|---|
+| typical conversion, +0.25 pF | aa9bcb1 | reltol 1e-4 | 137 us | 1,074 s | 7.8 s |
+| the same | aa9bcb1 with the second en edge | reltol 1e-4 | 137 us | 1,088 s | 7.9 s |
 
 ## CPU time of the last landed run
 
