@@ -29,28 +29,36 @@ on Interface Circuits for CMOS-Integrable Bio-Chemical Sensors"), moved to 1.2 V
 
 The rows of signoff/sabel.toml simulate the schematic netlists with estimated wire loads. The
 front end, OTA and comparator are drawn (layout/), DRC-clean and LVS-matched, and their own
-configurations simulate their extractions, but the converter rows do not use the extractions
-yet: with them in place the slow and fast conversions stopped with "timestep too small"
-(doc/design_notes.md, and `layout_in_converter_rows` in signoff/pending). The figures below come
-from the `.ci/run` of commit 82792a1 on a clean clone (the run folders of `signoff run
-signoff/sabel.toml` and of the three analog configurations).
+configurations simulate their extractions. The converter rows do not use the extractions yet,
+because with them the converter runs stop with "timestep too small" at the looser tolerance that
+would make them affordable: the kit's PSP model diverges to NaN when a long step spans a delayed
+edge of the phase generator (doc/design_notes.md, "Cause of the simulator stops", and
+`layout_in_converter_rows` in signoff/pending). The figures below come from the `.ci/run` of
+commit 8f4f7ec on a clean clone with an empty HOME (40.2 min on 8 cores; the run folders of
+`signoff run signoff/sabel.toml` and of the three analog configurations).
 
 | Row | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
 | function_typical and conversion: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.015, 0.60 | 0.13, 0.25 | 0.37, 0.18 | schematic |
 | wake_up, us (+0.25, -0.40 pF) | at most 3 | 1.50, 0.50 | 0.50, 0.50 | 0.50, 0.50 | schematic |
-| calibration: residual after the check step, fF (+1.5, -1.7 pF) | at most 40 | 1.34, 13.0 | | | schematic |
-The rest of that run (the calibration at slow and fast and over the four mismatch samples, the
-OTA's gain and stability rows with the booster, power-down and the planted faults) was still
-running when this was written, and its figures are in its own report, not here. The drawn
+| active_power, uW (+0.25, -0.40 pF) | at most 150 | 73.1, 73.2 | 62.6, 62.6 | 85.1, 85.1 | schematic |
+| calibration and calibration_corners: residual after the check step, fF (+1.5, -1.7 pF) | at most 40 | 1.34, 13.0 | 7.72, 14.6 | 6.46, 8.63 | schematic |
+| calibration_mismatch: the same over four mismatch samples at typical, fF | at most 40 | 0.77 to 17.3 | | | schematic |
+| ota_gain, dB | at least 60 | 72.8 | 71.1 | 73.2 | schematic |
+| ota_stability: main loop margin, deg (phase 1, phase 2) | at least 60 | 82.7, 83.1 | 82.5, 82.9 | 82.0, 82.4 | schematic |
+| booster_stability: gain-boost loop margin, deg (phase 1, phase 2) | at least 60 | 76.1, 77.2 | 76.6, 77.9 | 75.7, 76.9 | schematic |
+| powerdown_current, nA (fast, 70 C) | at most 500 | | | 158 | schematic |
+
+The planted fault of signoff/sabel.toml (the vcom header's polarity) was caught. The drawn
 blocks' own rows, from `signoff run signoff/sabel_ota.toml`, `sabel_fe.toml` and
-`sabel_comp.toml` on the same tree (SIGNOFF PASS on each, DRC clean and LVS matched):
+`sabel_comp.toml` in the same run (SIGNOFF PASS on each, DRC clean, LVS matched, and the planted
+layout fault of the front end caught):
 
 | Row (configuration) | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
 | ota_gain (sabel_ota), dB | at least 60 | 72.8 | 71.1 | 73.3 | extracted |
-| cq_step (sabel_fe, with the drawn OTA), mV per V | 95.0 to 104.5 | 101.7 | 101.2 | 102.1 | extracted |
-| decision_time (sabel_comp), ns | at most 5 | 2.28 | 3.31 | 1.68 | extracted |
+| cq_step (sabel_fe, with the drawn OTA), mV per V | 95.0 to 104.5 | 100.8 | 100.4 | 101.1 | extracted |
+| decision_time (sabel_comp), ns | at most 5 | 1.90 | 2.77 | 1.40 | extracted |
 
 The pictures doc/layout_sabel_fe.png, doc/layout_sabel_ota.png and doc/layout_sabel_comp.png are
 written by `make layout_png` (python/sabel/layout_png.py) from the built layouts.
@@ -59,9 +67,9 @@ The conversion bench also prints, over the 128 judged cycles, CQ's plate movemen
 strobe and p2 opening (`cq_move_mv`, 0.09 to 0.75 mV of coupling onto a plate that its driver
 holds at a rail), the integrator's step across the strobe (`strobe_step_mv`, 0.005 to 0.019 mV of
 kickback) and the largest movement of the integrator output in the 100 ns before the sampling
-switch opens (`settle_tail_mv`, 0.21 to 0.56 mV). The last one is the settling tail of phase 2,
-which a vcom divider of a third of the resistance cut to 0.105 mV in a typical run; that divider
-is not in the design yet (`ota_vcom_settling` in signoff/pending).
+switch opens (`settle_tail_mv`, 0.21 to 0.56 mV), all from the same run. The last one is the
+settling tail of phase 2, which a vcom divider of a third of the resistance cut to 0.105 mV in
+a typical run; that divider is not in the design yet (`ota_vcom_settling` in signoff/pending).
 
 ## How it works
 

@@ -307,9 +307,9 @@ stopped at the same time.
   code and the instance name from the stack. In the five runs we trapped (all but A itself) the
   first invalid operation was a square root of a negative number in psp103.osdi, in a different
   transistor each time (the int_rst inverter of the logic, two comparator devices, the p2d_n
-  buffer, a DAC gate). In A with
-  KLU the argument was 1 - 2ψ*/(Vbi - Vjsrh) of the JUNCAP2 SRH current, 0.06199724 over
-  0.06199722, which only rounds negative at a junction voltage of order 1e8 V.
+  buffer, a DAC gate). In A with KLU the argument was 1 - 2ψ*/(Vbi - Vjsrh) of the JUNCAP2 SRH
+  current, 0.06199724 over 0.06199722, which only rounds negative at a junction voltage of order
+  1e8 V.
 - **How the iterates get there.** A second preloaded library wrapped the model's evaluation and
   printed the terminal voltages ngspice hands each PSP instance (A with KLU). The steps had grown
   to 4.4 ns in the quiet stretch 33 ns after the rising clock edge, and the next attempt (4.7 ns)
@@ -326,11 +326,11 @@ stopped at the same time.
 - **Why reltol 1e-3 and the extractions stop more often.** Both let the steps grow larger
   before a delayed edge of the phase generator, so more attempts span a whole cascade of logic
   switching. A maximum step bounds that: with 5 ns, A ran through but B stopped at 109.5 us;
-  with 2 ns both ran through, at 8.0 and 8.3 s per simulated us with four runs at once, which is
-  no faster than reltol 1e-4 with the 50 ns maximum step. So neither a smaller step nor a looser
+  with 2 ns both ran through, at 8.0 and 8.3 s per simulated us with five to seven other runs
+  going, which is no faster than reltol 1e-4 with the 50 ns maximum step. So neither a smaller step nor a looser
   tolerance gives the speed-up safely, and the extractions cost more on top (11.7 s per
-  simulated us for the typical conversion from -0.4 pF at reltol 1e-4, against about 7 s for the
-  schematics in the clean-clone run of 82792a1).
+  simulated us for the typical conversion from -0.4 pF at reltol 1e-4 with seven other runs
+  going, against 7.8 s for the schematics in the sitting of the next section with three).
 - **The operating point.** At the slow corner the direct Newton solve of the extracted core
   gives NaN in its first iterations (the kit's mux2 alone does this at ss), gmin and source
   stepping fail, and the transient operating point stopped with "timestep too small". With
@@ -338,8 +338,9 @@ stopped at the same time.
   schematics, whose operating point converges by source stepping, so the option is not set.
 - **What would fix it.** A model or simulator that limits the Newton step of PSP, or that
   restarts a failed attempt from the accepted solution, would end these stops. Neither is ours
-  to change, so the converter rows stay at reltol 1e-4 on the schematics, which ran every CI run
-  so far without a stop, and the extracted core and the speed-up stay open in signoff/pending.
+  to change, so the converter rows stay at reltol 1e-4 on the schematics, which ran through in
+  every clean-clone run at that tolerance so far, and the extracted core and the speed-up stay
+  open in signoff/pending.
 
 ## CPU time of the converter runs
 
@@ -375,6 +376,13 @@ files were byte for byte the same.
 |---|---|---|---|---|---|
 | typical conversion, +0.25 pF | aa9bcb1 | reltol 1e-4 | 137 us | 1,074 s | 7.8 s |
 | the same | aa9bcb1 with the second en edge | reltol 1e-4 | 137 us | 1,088 s | 7.9 s |
+
+The clean-clone `.ci/run` of 8f4f7ec (the tree of this change) took 40.2 min on 8 cores with an
+empty HOME, against 35.4 min for 82792a1. Its six conversions took 1,018 to 1,063 s each, its 14
+calibrations 563 to 617 s and power-down 112 s, with eight runs at once, about 244 min of run
+time in all. On a 2-core machine that is some 122 min if the runs there are no faster than here
+with eight at once, so the CI limit of 120 min is already at risk before the extracted core or
+the loop model adds anything.
 
 ## CPU time of the last landed run
 
