@@ -77,5 +77,13 @@ meas tran v5 find v(out) at=5.495u
 let step_cq_lo_mv = (v2 - v1)*1000
 let step_cq_hi_mv = (v4 - v3)*1000
 print step_cq_lo_mv step_cq_hi_mv
+
+* movement of out in the last 100 ns of that phase 2, in two halves, for the loop model's
+* settling
+meas tran vtail1 find v(out) at=2.395u
+meas tran vtail2 find v(out) at=2.445u
+let tail_early_uv = (vtail2 - vtail1)*1e6
+let tail_late_uv = (v2 - vtail2)*1e6
+print tail_early_uv tail_late_uv
 .endc
 .end

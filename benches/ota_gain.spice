@@ -76,12 +76,24 @@ foreach frac -1 -0.5 0 0.5 1
   if $frac = 1
     set gain_db_high_end = "$&gain"
   end
+  if $frac = -0.5
+    set gain_db_m50 = "$&gain"
+  end
+  if $frac = 0
+    set gain_db_0 = "$&gain"
+  end
+  if $frac = 0.5
+    set gain_db_p50 = "$&gain"
+  end
 end
 
 if $ok = 1
   echo "gain_db = $gain_db"
   echo "gain_db_low_end = $gain_db_low_end"
   echo "gain_db_high_end = $gain_db_high_end"
+  echo "gain_db_m50 = $gain_db_m50"
+  echo "gain_db_0 = $gain_db_0"
+  echo "gain_db_p50 = $gain_db_p50"
   echo "offset_mv = $offset_mv"
   echo "window_mv = $window_mv"
   echo "cq_pf = $cq_pf"
