@@ -25,7 +25,7 @@ First review
      - blocks wake-up in use
      - ``rst_n`` alone clears the trim; ``en`` low holds the sequencer, ``busy`` and ``dout``; a
        ``cal`` made while ``en`` is low is kept.
-     - Icarus testbench (tests/ctrl): trim kept across ``en`` low, cleared by ``rst_n`` only, a
+     - logic bench (benches/logic, around the loop model): trim kept across ``en`` low, cleared by ``rst_n`` only, a
        request made asleep runs after wake-up. The recorded transistor run (``make runs``, run
        folder build/runs/wake_kept_trim on the tree of aa9bcb1 with the host's second ``en`` edge,
        schematics, typical) calibrates at +1.5 pF, holds ``en`` low from 76 to 96 us while CS
@@ -219,3 +219,21 @@ measurement code beside it. Each repair below has its test or run.
        and measures it with Tian's method in both phases.
      - booster_stability row; tests/test_ota_stability.py checks the copy on the schematic and on
        an extraction with renumbered devices.
+   * - 22
+     - ``en`` was sampled only at rising clock edges, while ``int_rst`` follows ``!en`` at once.
+       With ``en`` low for 400 ns inside a search step, the search went on and the wake-up delay
+       was not applied, which brought back finding 2.
+     - a short power-down corrupts a calibration
+     - A flag, set at once while ``en`` or ``rst_n`` is low and cleared at the first rising edge
+       with both high, makes that edge the first cycle awake: the search is dropped and runs
+       again from its first step after the wake-up delay. An ``en`` low that spans an edge
+       behaves exactly as before.
+     - logic_bench row: five searches cut by 400 ns of ``en`` low at cycles 3 to 60, each rerun
+       to its expected trim (the landed logic fails 441 checks of the bench).
+   * - 23
+     - ``cal`` held high through the release of ``rst_n`` started a search, although only a
+       rising edge requests one.
+     - a search the host did not ask for
+     - The previous value of ``cal`` resets to high, so a level held through reset is no edge.
+     - logic_bench row: 20 cycles with no search after such a release, then a search on the next
+       rising edge of ``cal``.

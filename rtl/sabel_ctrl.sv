@@ -8,7 +8,8 @@
 // unit, so that the residual can be read from the integrator, and busy falls at its end.
 // The result stays in trim until rst_n. While en is low the sequencer waits with the
 // integrator held in reset, and a calibration that en interrupts runs again from its first
-// step once the circuit has been awake for three cycles.
+// step once the circuit has been awake for three cycles. An en low that starts and ends
+// between two rising edges counts as a wake-up too.
 
 module sabel_ctrl (
     input  logic       clk,
@@ -35,6 +36,7 @@ module sabel_ctrl (
   logic [2:0] cycle;
   logic [6:0] trial;
   logic       settling;
+  logic       en_was_low;
 
   // Search control
   logic       request, awake, start, decide;
@@ -47,11 +49,24 @@ module sabel_ctrl (
   assign probe = MIDDLE >> step;
   assign kept = dout ? trial : trial & ~probe;
 
+  // Set at once while en or rst_n is low, cleared at the first rising edge with both high, so
+  // the sequencer sees every en low however short.
+  logic en_and_reset;
+  assign en_and_reset = en && rst_n;
+
+  always_ff @(posedge clk or negedge en_and_reset) begin
+    if (!en_and_reset)
+      en_was_low <= 1'b1;
+    else
+      en_was_low <= 1'b0;
+  end
+
   // Sequencer
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       awake_cycles <= 2'd0;
-      cal_last <= 1'b0;
+      // cal held high through reset is not a request; only a rising edge is
+      cal_last <= 1'b1;
       busy <= 1'b0;
       searching <= 1'b0;
       checking <= 1'b0;
@@ -68,6 +83,12 @@ module sabel_ctrl (
       // A calibration cut short by en is dropped, so the next one starts from the top.
       if (!en) begin
         awake_cycles <= 2'd0;
+        searching <= 1'b0;
+        checking <= 1'b0;
+        settling <= 1'b0;
+      end else if (en_was_low) begin
+        // the first rising edge after any en low: the first cycle awake
+        awake_cycles <= 2'd1;
         searching <= 1'b0;
         checking <= 1'b0;
         settling <= 1'b0;

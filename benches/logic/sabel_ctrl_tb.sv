@@ -1,10 +1,12 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench of sabel_ctrl around a behavioural comparator
+// Self-checking testbench of sabel_ctrl around the loop model (model/sabel_loop.sv), with
+// random and patterned comparator bits where the logic alone is checked
 module sabel_ctrl_tb;
 
   localparam time PERIOD = 1000;
   localparam logic [6:0] MIDDLE = 7'b100_0000;
+  localparam real UNIT_F = 31.25e-15;
 
   typedef enum int {RANDOM_INPUTS, MODEL, PATTERN} comparator_mode_t;
 
@@ -16,6 +18,15 @@ module sabel_ctrl_tb;
   sabel_ctrl dut (
       .clk, .en, .cal, .rst_n, .comp_bit,
       .dout, .busy, .trim, .code, .half, .int_rst, .cq_en
+  );
+
+  // Loop model at its typical parameters, without noise. The offsets below keep every search
+  // decision at least a tenth of a unit from its threshold; a check step that leaves exactly
+  // nothing reads zero on the model as in decision().
+  wire model_bit;
+
+  sabel_loop #(.C_UNIT(UNIT_F), .C_HALF(UNIT_F / 2)) loop (
+      .clk, .en, .int_rst, .cq_en, .half, .code, .comp_bit(model_bit)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -54,7 +65,7 @@ module sabel_ctrl_tb;
         int_rst === int_rst_value && code === code_value && trim === trim_value;
   endfunction
 
-  // Comparator model
+  // Expected decisions
 
   // The comparator fires at the rising edge on the residual integrated while the
   // previous cycle's code was applied, so the code is taken in that cycle's phase 2.
@@ -77,19 +88,14 @@ module sabel_ctrl_tb;
   real offset = 0.0;
   logic [15:0] pattern = 16'b1011_0010_1110_0100;
   int pattern_index = 0;
-  logic [6:0] held_code;
-  logic held_half;
 
-  always @(negedge clk) begin
-    #250;
-    held_code = code;
-    held_half = half;
-  end
+  always @(offset)
+    loop.offset = offset * UNIT_F;
 
   always @(posedge clk) begin
     #2;
     case (comparator_mode)
-      MODEL: comp_bit = decision(offset, held_code, held_half);
+      MODEL: comp_bit = model_bit;
       PATTERN: begin
         comp_bit = pattern[pattern_index % 16];
         pattern_index++;
@@ -253,6 +259,8 @@ module sabel_ctrl_tb;
                             62.6, 63.4, 70.0, 15.2, -15.2};
   real abort_offsets[] = '{48.0, -54.4, 1.6, -0.4, 30.7, 62.6, -63.6, 48.0, 20.2, -33.6, 9.4};
   int abort_cycles[] = '{15, 3, 12, 16, 8, 50, 56, 1, 57, 60, 64};
+  real short_offsets[] = '{48.0, -54.4, 1.6, -0.4, 20.2};
+  int short_cycles[] = '{3, 20, 41, 55, 60};
 
   initial begin
     logic [6:0] kept_trim;
@@ -442,6 +450,26 @@ module sabel_ctrl_tb;
       check(trim !== start_trim, "the rerun search changed the trim");
     end
 
+    // en low for 400 ns between two rising edges drops the search as a longer low would
+    foreach (short_offsets[i]) begin
+      host_step();
+      cal = 1'b1;
+      cycles(short_cycles[i]);
+      check(busy === 1'b1, $sformatf("search running before the short en low (%s)",
+                                     state_text()));
+      host_step();
+      cal = 1'b0;
+      en = 1'b0;
+      #1;
+      check(int_rst === 1'b1, "int_rst at once when en falls for 400 ns");
+      #399;
+      en = 1'b1;
+      cycles(1);
+      follow_search(short_offsets[i], 3, 1'b1, 0,
+                    $sformatf("search %0.2f rerun after 400 ns of en low in cycle %0d",
+                              short_offsets[i], short_cycles[i]));
+    end
+
     // dout on the falling edge
     comparator_mode = PATTERN;
     differing = 0;
@@ -500,7 +528,30 @@ module sabel_ctrl_tb;
             $sformatf("no search after reset, cycle %0d (%s)", n, state_text()));
     end
 
-    $display("unknown_outputs = %0d", unknown_samples);
+    // cal held high through the release of rst_n is no request; its next rising edge is
+    host_step();
+    cal = 1'b1;
+    rst_n = 1'b0;
+    host_step();
+    host_step();
+    rst_n = 1'b1;
+    for (int n = 1; n <= 20; n++) begin
+      cycles(1);
+      check(busy === 1'b0 && half === 1'b0,
+            $sformatf("cal high through reset starts no search, cycle %0d (%s)", n,
+                      state_text()));
+    end
+    host_step();
+    cal = 1'b0;
+    host_step();
+    cal = 1'b1;
+    cycles(1);
+    follow_search(-33.6, 0, 1'b0, 0, "search on the rising edge of cal after reset");
+    host_step();
+    cal = 1'b0;
+
+    $display("unknown_samples = %0d", unknown_samples);
+    $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
   end

@@ -98,8 +98,8 @@ cycles after the search began. The code is kept through power-down and cleared o
 | vddd, vssd | supply | logic supply, equal to vdda |
 | rst_n | in | power-on reset of the logic, low clears the trim |
 | clk | in | 1 MHz clock |
-| en | in | high to convert; low powers down and keeps the trim |
-| cal | in | a rising edge requests a calibration |
+| en | in | high to convert; low powers down and keeps the trim. Any low is caught, however short (the logic bench checks 400 ns), and restarts the wake-up; to power down the analog blocks, hold it low for at least one clock cycle |
+| cal | in | a rising edge requests a calibration; cal held high through the release of rst_n is no request |
 | ibias | in | 1 uA reference current, sunk by the bias mirror |
 | exc_s, exc_r | out | excitation plates of CS and CR |
 | sense | inout | common electrode of the sensor pair |
