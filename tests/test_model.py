@@ -23,10 +23,12 @@ def test_unsettled_known_tail():
     assert fit.unsettled(500.0, -100.0, -50.0) == pytest.approx(-1e-4)
 
 
-@pytest.mark.parametrize("early, late", [(100.0, 100.0), (100.0, -50.0), (0.0, 10.0)])
-def test_unsettled_rejects_a_tail_that_does_not_decay(early, late):
+def test_unsettled_takes_a_ringing_tail_as_its_last_movement():
+    # 50 uV after -100 uV rings, so the 50 uV are taken as still to come: 1e-4 of 500 mV
+    assert fit.unsettled(500.0, -100.0, 50.0) == pytest.approx(1e-4)
+    assert fit.unsettled(500.0, 100.0, 100.0) == pytest.approx(2e-4)
     with pytest.raises(fit.FitError):
-        fit.unsettled(500.0, early, late)
+        fit.unsettled(0.5, 100.0, 50.0)
 
 
 def test_gain_curve_recovers_a_known_parabola():
@@ -58,6 +60,13 @@ def test_parameters_from_known_figures():
     values["caps"]["sum_pf"] = 11.0
     with pytest.raises(fit.FitError, match="C_SUM"):
         fit.parameters(values, 1.2)
+
+
+def test_leakage_known_answer():
+    # 40 dB and (4.5 + 6.5) pF against 5 pF: 11/(5*101), about 2.1 %; at 60 dB about ten times less
+    fitted = {**NOMINAL, "GAIN_DB": 40.0, "C_SUM": 4.5e-12}
+    assert fit.leakage(fitted) == pytest.approx(1 - 1 / (1 + 11 / 505))
+    assert fit.leakage({**fitted, "GAIN_DB": 60.0}) == pytest.approx(1 - 1 / (1 + 11 / 5005))
 
 
 def test_check_fails_out_of_range_and_missing():

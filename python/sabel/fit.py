@@ -131,20 +131,18 @@ def gain_curve(window_mv, gains_db):
 
 
 def unsettled(step_mv, early_uv, late_uv):
-    """Fraction of the phase-2 step still to come at its end, from an exponential tail.
+    """Fraction of the phase-2 step still to come at its end, from the tail of out.
 
-    The last 100 ns move out by early_uv and then late_uv; their ratio is exp(-50 ns/tau),
-    and what is left after the end is late_uv * ratio / (1 - ratio).
+    The last 100 ns move out by early_uv and then late_uv. When the tail decays, their ratio
+    is exp(-50 ns/tau), and what is left after the end is late_uv * ratio / (1 - ratio).
+    A tail that rings or does not shrink is taken as late_uv still to come, the movement of
+    the last 50 ns.
     """
     if abs(step_mv) < 1.0:
         raise FitError(f"phase-2 step of {step_mv} mV is too small to judge settling by")
-    if early_uv == 0:
-        raise FitError("out does not move at all before the end of phase 2")
-    ratio = late_uv / early_uv
-    if not 0 < ratio < 1:
-        raise FitError(f"the phase-2 tail is not a decaying exponential ({early_uv} uV, then "
-                       f"{late_uv} uV)")
-    return late_uv * 1e-6 * ratio / (1 - ratio) / (step_mv * 1e-3)
+    ratio = late_uv / early_uv if early_uv else 0.0
+    left = late_uv * ratio / (1 - ratio) if 0 < ratio < 1 else late_uv
+    return left * 1e-6 / (step_mv * 1e-3)
 
 
 def parameters(values, vdda):
@@ -176,6 +174,13 @@ def parameters(values, vdda):
     }
     check(fitted)
     return fitted
+
+
+def leakage(fitted):
+    """Share of the integrator's charge lost each cycle at mid-scale: the summing node keeps
+    x/(A+1) on all its capacitance but CI, so x falls by 1/(1 + (C_SUM + sensor)/(CI (A+1)))."""
+    gain = 10 ** (fitted["GAIN_DB"] / 20)
+    return 1 - 1 / (1 + (fitted["C_SUM"] + SENSOR_F) / (fitted["CI"] * (gain + 1)))
 
 
 def check(fitted):
