@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 export PYTHONPATH := python
 
-.PHONY: all netlists rtl layout lvs_netlists layout_png sim test pytest signoff clean crossings runs comp_offset
+.PHONY: all netlists rtl layout lvs_netlists layout_png sim flow test pytest signoff clean crossings runs comp_offset
 
 all: netlists rtl layout lvs_netlists
 
@@ -57,6 +57,11 @@ rtl: build/rtl/sabel_ctrl.vvp
 build/rtl/sabel_ctrl.vvp: rtl/sabel_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Calibration logic through the kit's stock OpenROAD flow into build/flow, then its figures
+flow:
+	bash flow/run.sh
+	$(PYTHON) -m sabel.flow_report
 
 # Main job: the whole converter at typical, then the host's reading of its bitstream
 SIM_DIR := build/signoff/sabel.sim.conversion/spec/conversion/typical_cdiff_0.25p

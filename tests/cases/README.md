@@ -10,3 +10,11 @@ Every file here is written by the project. The `post_*` folders come from `pytho
 | `post_garbled_log` | The conversion record with `cdiff_pf = 5.0e-02pF` in the log. | Exit 1, cdiff_pf is not a number. |
 
 `ctrl_cosim.spice` runs `sabel_ctrl_cosim` alone at the typical corner for 73 us. The host signals and a fixed comparator pattern come through kit inverters from 200 Ohm sources. The pattern makes the search decide 1 0 1 1 0 0 1, so the trial codes of the seven steps are 0, 32, 16, 24, 28, 26 and 25, and the kept code is 25. After the search en is low from 66 us to 70 us. `tests/test_ctrl_cosim.py` runs it and checks the outputs at the kit inverters on the lines into the analog blocks and at the bridge for dout, busy and trim.
+
+The `flow_reports` folders each hold the four reports that `python/sabel/flow_report.py` reads from a run of `flow/run.sh`, written by hand in the flow's layout: the router's violation list `5_route_drc.rpt`, its metrics `5_2_route.json`, the corner report `6_finish_corners.rpt` and the final metrics `6_report.json`. `tests/test_flow_report.py` also makes edited copies of them.
+
+| Case | Contents | Expected result |
+|---|---|---|
+| `flow_reports/clean` | No routing violation. Slow setup has the worst endpoint last (298.820 ns in the clk group, after the asynchronous group's 299.140), fast hold has it last (0.130 after 0.150), slow hold and fast setup first. The final metrics give 298.82 ns and 0.130 ns. | `violations = 0`, slack 298.82, 0.39, 299.4 and 0.13 ns (slow setup, slow hold, fast setup, fast hold). |
+| `flow_reports/violations` | Three routing violations, in the list and in the metric. The fast hold endpoint code_reg[2]/D is required at 0.190 ns and arrives at 0.169 ns. | `violations = 3`, `fast_hold_slack_ns = -0.021`. |
+| `flow_reports/garbled` | The clean corner report cut in the middle of a slow hold row. | Exit 1, unexpected line 37. |
