@@ -18,9 +18,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Every port is timed against the rising edge at the clk pin, where the host and the
-# comparator's strobe take their clock too. comp_bit settles after that edge and is taken
-# by the falling-edge register, and dout leaves that register for the next rising edge, so
-# each of the two has half a period less its share.
+# comparator's strobe take their clock too. The falling-edge register takes comp_bit (and en
+# as its enable) half a period after that edge, and dout leaves it for the next rising edge,
+# so those paths have half a period less the port's share.
 set inputs [all_inputs -no_clocks]
 set_input_delay -max [expr {$clk_period * $io_share}] -clock clk $inputs
 set_input_delay -min 0.0 -clock clk $inputs
