@@ -71,6 +71,39 @@ switch opens (`settle_tail_mv`, 0.21 to 0.56 mV), all from the same run. The las
 settling tail of phase 2, which a vcom divider of a third of the resistance cut to 0.105 mV in
 a typical run; that divider is not in the design yet (`ota_vcom_settling` in signoff/pending).
 
+## Flow of the calibration logic
+
+The calibration logic is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
+/opt/orfs/flow, platform ihp-sg13g2) by `make flow`, which runs `flow/run.sh` into build/flow and
+then `python3 -m sabel.flow_report`. The flow synthesises rtl/sabel_ctrl.sv with Yosys (read_slang),
+places it at 30 % utilisation, builds the clock tree, routes, adds fillers and extracts the
+parasitics for its final report. The constraints (flow/sabel_ctrl/constraint.sdc) give clk its
+real period of 1 us, 0.2 ns of setup and 0.05 ns of hold uncertainty and 5 % early and late
+derates, and time every other port against the rising clock edge, at most 200 ns (a fifth of the
+period) and at least 0 ns outside, driven by a sg13g2_buf_4 and loaded with 10 fF. The flow times
+and repairs the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together,
+with a hold margin of 0.1 ns, and a hook after its final report writes the worst endpoints of each
+corner alone (6_finish_corners.rpt). The `flow` command bench of signoff/sabel.toml runs the script
+and the reader, which also counts the detailed router's violations. The figures below come from
+`signoff sim signoff/sabel.toml flow` on commit bc77212, which took 79 s of wall time on this
+machine. The six runs of the flow made while building it took 62 to 82 s each, on about one core,
+and gave the same figures.
+
+| Row | Limit | Figure | Worst path |
+|---|---|---|---|
+| flow_violations: detailed-routing violations | at most 0 | 0 | |
+| slack_slow_setup, ns | at least 0 | 298.822 | en into the enable of the falling-edge dout register |
+| slack_slow_hold, ns | at least 0 | 0.393 | between registers of the sequencer |
+| slack_fast_setup, ns | at least 0 | 299.399 | en into the enable of the falling-edge dout register |
+| slack_fast_hold, ns | at least 0 | 0.133 | between registers of the sequencer |
+
+The routed block is 130 um square with 196 cells besides the fillers (28 flip-flops, 6 clock buffers and 39 buffers
+and delay cells from timing repair) at 35 % utilisation of its core. The KLayout deck of the
+flow (`make -C /opt/orfs/flow DESIGN_CONFIG=$PWD/flow/sabel_ctrl/config.mk WORK_HOME=$PWD/build/flow drc`),
+run once on the result of the first run, flagged 15 items, every one a density rule over the whole block
+(active, gate poly, Metal1 to Metal5, TopMetal1 and TopMetal2, with and without fill), and none a
+width, spacing or enclosure rule. That run is not part of `make flow` or of the rows.
+
 ## How it works
 
 Each clock cycle has two phases. In phase 1 (clk high) the OTA is in unity feedback, so the sensor's
@@ -133,8 +166,9 @@ doc/design_review.rst:
 | `make runs` | the recorded transistor runs: the trim kept through 20 us of power-down, and the slow calibration from +50 fF |
 | `make comp_offset` | comp_block over 30 fixed-seed mismatch samples at typical |
 | `make layout_png` | doc/layout_*.png, pictures of the drawn blocks, made by python/sabel/layout_png.py |
+| `make flow` | the calibration logic through the kit's OpenROAD flow into build/flow, and its figures |
 
-Tools: xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys (read_slang), Magic and KLayout's
-Python module (`$PYTHON_EXE`), Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
+Tools: xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys (read_slang), OpenROAD with
+OpenROAD-flow-scripts under /opt/orfs/flow, KLayout, Magic, KLayout's Python module (`$PYTHON_EXE`), Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
 last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which `make test` prints.

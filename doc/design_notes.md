@@ -115,6 +115,24 @@ because the run that made each figure was not recorded.
 - **wrdata repeated time stamps around XSPICE events** at its default precision. The benches set
   numdgt to 15 before writing waveforms.
 
+### Logic flow
+
+The first run of `make flow` with the settings of flow/sabel_ctrl/config.mk routed without a
+violation and met setup and hold at both corners, so the logic needed no repair of its own. Two
+gaps in what the flow reports were met while building its reader.
+
+- **The flow's final report gives one worst slack for both corners.** ORFS times the slow and fast
+  Liberty corners in one OpenSTA session, and its report_worst_slack and metrics keep only the
+  worse of the two, so the slack of each corner could not be read from it. A hook after the final
+  report (flow/sabel_ctrl/corner_reports.tcl, as POST_FINAL_REPORT_TCL) writes the worst endpoints
+  of each corner alone into 6_finish_corners.rpt, and the reader requires the worse corner to
+  equal the flow's own figure in 6_report.json.
+- **A flow whose router leaves violations still finishes.** With the detailed router stopped
+  after its first iteration (a trial with `DETAILED_ROUTE_ARGS="-droute_end_iter 1 -verbose 1"`,
+  up to `route`), ORFS exited 0 with 18 violations, and a clean route leaves an empty
+  5_route_drc.rpt. The reader counts the report's entries and requires the router's own count in
+  5_2_route.json to agree, so that neither a missing nor an emptied report reads as zero.
+
 ## Drawn core, repairs and simulator stops
 
 Unless a note names another run, the figures in this section come from `signoff sim` runs of
