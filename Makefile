@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 export PYTHONPATH := python
 
-.PHONY: all netlists rtl layout lvs_netlists layout_png sim test pytest signoff clean crossings runs comp_offset
+.PHONY: all netlists rtl layout lvs_netlists layout_png schematic_png sim test pytest signoff clean crossings runs comp_offset
 
 all: netlists rtl layout lvs_netlists
 
@@ -50,6 +50,13 @@ layout_png: $(LAYOUTS:build/layout/%.gds=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds python/sabel/layout_png.py
 	$(PYTHON_EXE) -m sabel.layout_png $< $@
+
+# Schematic pictures: xschem's headless SVG export, drawn by ImageMagick through python/sabel/schematic_png.py
+schematic_png: $(CELLS:%=doc/schematic_%.png)
+
+doc/schematic_%.png: xschem/%.sch xschem/%.sym xschemrc python/sabel/schematic_png.py
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) -m sabel.schematic_png $< $@ xschemrc
 
 # Logic for d_cosim
 rtl: build/rtl/sabel_ctrl.vvp

@@ -62,6 +62,9 @@ layout fault of the front end caught):
 
 The pictures doc/layout_sabel_fe.png, doc/layout_sabel_ota.png and doc/layout_sabel_comp.png are
 written by `make layout_png` (python/sabel/layout_png.py) from the built layouts.
+The schematic pictures doc/schematic_CELL.png are written by `make schematic_png`
+(python/sabel/schematic_png.py), which takes xschem's headless SVG export of each sheet and draws
+it with ImageMagick.
 
 The conversion bench also prints, over the 128 judged cycles, CQ's plate movement between the
 strobe and p2 opening (`cq_move_mv`, 0.09 to 0.75 mV of coupling onto a plate that its driver
@@ -133,8 +136,9 @@ doc/design_review.rst:
 | `make runs` | the recorded transistor runs: the trim kept through 20 us of power-down, and the slow calibration from +50 fF |
 | `make comp_offset` | comp_block over 30 fixed-seed mismatch samples at typical |
 | `make layout_png` | doc/layout_*.png, pictures of the drawn blocks, made by python/sabel/layout_png.py |
+| `make schematic_png` | doc/schematic_*.png, pictures of the cells' schematics, made by python/sabel/schematic_png.py |
 
 Tools: xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys (read_slang), Magic and KLayout's
-Python module (`$PYTHON_EXE`), Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
+Python module (`$PYTHON_EXE`), ImageMagick for the schematic pictures, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
 last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which `make test` prints.
