@@ -4,270 +4,428 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM comparator with sampled inputs and a NOR set-reset latch} 0 -300 0 0 0.4 0.4 {}
-C {ipin.sym} -480 -200 0 0 {name=p1 lab=inp}
-C {ipin.sym} -480 -160 0 0 {name=p2 lab=inm}
-C {ipin.sym} -480 -120 0 0 {name=p3 lab=samp}
-C {ipin.sym} -480 -80 0 0 {name=p4 lab=samp_n}
-C {ipin.sym} -480 -40 0 0 {name=p5 lab=strobe}
-C {opin.sym} -480 0 0 0 {name=p6 lab=bit}
-C {iopin.sym} -480 40 0 0 {name=p7 lab=vdda}
-C {iopin.sym} -480 80 0 0 {name=p8 lab=vssa}
-T {Input sampling, both sides alike} 0 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MSPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -100 0 0 {name=l9 lab=samp}
-C {lab_pin.sym} 20 -130 0 1 {name=l10 lab=inp}
-C {lab_pin.sym} 20 -70 0 1 {name=l11 lab=hold_p}
-C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=vssa}
-T {small switch: settles the 150 fF hold node in a few ns, little injected charge} 75 -125 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -100 0 0 {name=MSPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 -100 0 0 {name=l13 lab=samp_n}
-C {lab_pin.sym} 500 -130 0 1 {name=l14 lab=inp}
-C {lab_pin.sym} 500 -70 0 1 {name=l15 lab=hold_p}
-C {lab_pin.sym} 500 -100 0 1 {name=l16 lab=vdda}
-T {same width as the nmos, so their injected charges roughly cancel} 555 -125 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -100 0 0 {name=MSMN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 -100 0 0 {name=l17 lab=samp}
-C {lab_pin.sym} 980 -130 0 1 {name=l18 lab=inm}
-C {lab_pin.sym} 980 -70 0 1 {name=l19 lab=hold_m}
-C {lab_pin.sym} 980 -100 0 1 {name=l20 lab=vssa}
-T {copy of the inp switch, so injection and kickback are common mode} 1035 -125 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -100 0 0 {name=MSMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -100 0 0 {name=l21 lab=samp_n}
-C {lab_pin.sym} 1460 -130 0 1 {name=l22 lab=inm}
-C {lab_pin.sym} 1460 -70 0 1 {name=l23 lab=hold_m}
-C {lab_pin.sym} 1460 -100 0 1 {name=l24 lab=vdda}
-T {copy of MSPP} 1515 -125 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 -100 0 0 {name=CHP model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 -130 0 1 {name=l25 lab=hold_p}
-C {lab_pin.sym} 1920 -70 0 1 {name=l26 lab=vssa}
-T {50 fF beside the 100 fF gate: kT/C under 0.2 mV, holds the sample through the decision} 1995 -125 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2240 -100 0 0 {name=CHM model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
-C {lab_pin.sym} 2240 -130 0 1 {name=l27 lab=hold_m}
-C {lab_pin.sym} 2240 -70 0 1 {name=l28 lab=vssa}
-T {matches CHP} 2315 -125 0 0 0.15 0.15 {}
-T {StrongARM latch, evaluates while strobe is high} 0 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MT l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 500 0 0 {name=l29 lab=strobe}
-C {lab_pin.sym} 20 470 0 1 {name=l30 lab=tail}
-C {lab_pin.sym} 20 530 0 1 {name=l31 lab=vssa}
-C {lab_pin.sym} 20 500 0 1 {name=l32 lab=vssa}
-T {tail switch: pulls the common source down within the strobe edge} 75 475 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=M1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 400 0 0 {name=l33 lab=hold_p}
-C {lab_pin.sym} 500 370 0 1 {name=l34 lab=di_p}
-C {lab_pin.sym} 500 430 0 1 {name=l35 lab=tail}
-C {lab_pin.sym} 500 400 0 1 {name=l36 lab=vssa}
-T {input pair: 10 um2 gives 1.7 mV sigma of offset, L=0.5u has the lower threshold} 555 375 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 400 0 0 {name=l37 lab=hold_m}
-C {lab_pin.sym} 980 370 0 1 {name=l38 lab=di_m}
-C {lab_pin.sym} 980 430 0 1 {name=l39 lab=tail}
-C {lab_pin.sym} 980 400 0 1 {name=l40 lab=vssa}
-T {matches M1} 1035 375 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 300 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 300 0 0 {name=l41 lab=x_m}
-C {lab_pin.sym} 500 270 0 1 {name=l42 lab=x_p}
-C {lab_pin.sym} 500 330 0 1 {name=l43 lab=di_p}
-C {lab_pin.sym} 500 300 0 1 {name=l44 lab=vssa}
-T {regenerative nmos at L=0.5u: its mismatch reaches the input at about 0.3x} 555 275 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 300 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 300 0 0 {name=l45 lab=x_p}
-C {lab_pin.sym} 980 270 0 1 {name=l46 lab=x_m}
-C {lab_pin.sym} 980 330 0 1 {name=l47 lab=di_m}
-C {lab_pin.sym} 980 300 0 1 {name=l48 lab=vssa}
-T {matches M3} 1035 275 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 200 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 200 0 0 {name=l49 lab=x_m}
-C {lab_pin.sym} 500 170 0 1 {name=l50 lab=vdda}
-C {lab_pin.sym} 500 230 0 1 {name=l51 lab=x_p}
-C {lab_pin.sym} 500 200 0 1 {name=l52 lab=vdda}
-T {weak pmos pair: little output load keeps low common-mode decisions fast} 555 175 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 200 0 0 {name=l53 lab=x_p}
-C {lab_pin.sym} 980 170 0 1 {name=l54 lab=vdda}
-C {lab_pin.sym} 980 230 0 1 {name=l55 lab=x_m}
-C {lab_pin.sym} 980 200 0 1 {name=l56 lab=vdda}
-T {matches M5} 1035 175 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 200 0 0 {name=MRXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 200 0 0 {name=l57 lab=strobe}
-C {lab_pin.sym} 1460 170 0 1 {name=l58 lab=vdda}
-C {lab_pin.sym} 1460 230 0 1 {name=l59 lab=x_p}
-C {lab_pin.sym} 1460 200 0 1 {name=l60 lab=vdda}
-T {resets the outputs within a few ns} 1515 175 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 200 0 0 {name=MRXM l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1740 200 0 0 {name=l61 lab=strobe}
-C {lab_pin.sym} 1780 170 0 1 {name=l62 lab=vdda}
-C {lab_pin.sym} 1780 230 0 1 {name=l63 lab=x_m}
-C {lab_pin.sym} 1780 200 0 1 {name=l64 lab=vdda}
-T {matches MRXP} 1835 175 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 400 0 0 {name=MRDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 400 0 0 {name=l65 lab=strobe}
-C {lab_pin.sym} 1460 370 0 1 {name=l66 lab=vdda}
-C {lab_pin.sym} 1460 430 0 1 {name=l67 lab=di_p}
-C {lab_pin.sym} 1460 400 0 1 {name=l68 lab=vdda}
-T {resets the inner nodes, so no memory of the last decision} 1515 375 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MRDM l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1740 400 0 0 {name=l69 lab=strobe}
-C {lab_pin.sym} 1780 370 0 1 {name=l70 lab=vdda}
-C {lab_pin.sym} 1780 430 0 1 {name=l71 lab=di_m}
-C {lab_pin.sym} 1780 400 0 1 {name=l72 lab=vdda}
-T {matches MRDP} 1835 375 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 300 0 0 {name=CWXP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2080 270 0 1 {name=l73 lab=x_p}
-C {lab_pin.sym} 2080 330 0 1 {name=l74 lab=vssa}
-T {wire estimate, matched} 2155 275 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2320 300 0 0 {name=CWXM model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2320 270 0 1 {name=l75 lab=x_m}
-C {lab_pin.sym} 2320 330 0 1 {name=l76 lab=vssa}
-T {wire estimate, matched} 2395 275 0 0 0.15 0.15 {}
-T {Set-reset latch, holds the bit through reset} 0 700 0 0 0.25 0.25 {}
-T {Set needs x_p low and x_m back high, so the common-mode dip of a slow decision never sets both} 0 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MXPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 800 0 0 {name=l77 lab=x_p}
-C {lab_pin.sym} 20 770 0 1 {name=l78 lab=vdda}
-C {lab_pin.sym} 20 830 0 1 {name=l79 lab=x_p_n}
-C {lab_pin.sym} 20 800 0 1 {name=l80 lab=vdda}
-T {sense inverter, same load on x_p and x_m} 75 775 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MXPN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 900 0 0 {name=l81 lab=x_p}
-C {lab_pin.sym} 20 870 0 1 {name=l82 lab=x_p_n}
-C {lab_pin.sym} 20 930 0 1 {name=l83 lab=vssa}
-C {lab_pin.sym} 20 900 0 1 {name=l84 lab=vssa}
-T {sense inverter nmos} 75 875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 800 0 0 {name=MXMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 800 0 0 {name=l85 lab=x_m}
-C {lab_pin.sym} 500 770 0 1 {name=l86 lab=vdda}
-C {lab_pin.sym} 500 830 0 1 {name=l87 lab=x_m_n}
-C {lab_pin.sym} 500 800 0 1 {name=l88 lab=vdda}
-T {matches MXPP} 555 775 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 900 0 0 {name=MXMN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 900 0 0 {name=l89 lab=x_m}
-C {lab_pin.sym} 500 870 0 1 {name=l90 lab=x_m_n}
-C {lab_pin.sym} 500 930 0 1 {name=l91 lab=vssa}
-C {lab_pin.sym} 500 900 0 1 {name=l92 lab=vssa}
-T {matches MXPN} 555 875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 800 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 800 0 0 {name=l93 lab=x_p}
-C {lab_pin.sym} 980 770 0 1 {name=l94 lab=vdda}
-C {lab_pin.sym} 980 830 0 1 {name=l95 lab=set_a}
-C {lab_pin.sym} 980 800 0 1 {name=l96 lab=vdda}
-T {nor pull-up, 2x for the stack} 1035 775 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 900 0 0 {name=MSP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 900 0 0 {name=l97 lab=x_m_n}
-C {lab_pin.sym} 980 870 0 1 {name=l98 lab=set_a}
-C {lab_pin.sym} 980 930 0 1 {name=l99 lab=set}
-C {lab_pin.sym} 980 900 0 1 {name=l100 lab=vdda}
-T {nor pull-up, 2x for the stack} 1035 875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1000 0 0 {name=MSN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1000 0 0 {name=l101 lab=x_p}
-C {lab_pin.sym} 1300 970 0 1 {name=l102 lab=set}
-C {lab_pin.sym} 1300 1030 0 1 {name=l103 lab=vssa}
-C {lab_pin.sym} 1300 1000 0 1 {name=l104 lab=vssa}
-T {nor pull-down} 1355 975 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MSN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1000 0 0 {name=l105 lab=x_m_n}
-C {lab_pin.sym} 1620 970 0 1 {name=l106 lab=set}
-C {lab_pin.sym} 1620 1030 0 1 {name=l107 lab=vssa}
-C {lab_pin.sym} 1620 1000 0 1 {name=l108 lab=vssa}
-T {nor pull-down} 1675 975 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 800 0 0 {name=MRP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 800 0 0 {name=l109 lab=x_m}
-C {lab_pin.sym} 1940 770 0 1 {name=l110 lab=vdda}
-C {lab_pin.sym} 1940 830 0 1 {name=l111 lab=rst_a}
-C {lab_pin.sym} 1940 800 0 1 {name=l112 lab=vdda}
-T {matches MSP1} 1995 775 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 900 0 0 {name=MRP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 900 0 0 {name=l113 lab=x_p_n}
-C {lab_pin.sym} 1940 870 0 1 {name=l114 lab=rst_a}
-C {lab_pin.sym} 1940 930 0 1 {name=l115 lab=rst}
-C {lab_pin.sym} 1940 900 0 1 {name=l116 lab=vdda}
-T {matches MSP2} 1995 875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1000 0 0 {name=MRN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1000 0 0 {name=l117 lab=x_m}
-C {lab_pin.sym} 2260 970 0 1 {name=l118 lab=rst}
-C {lab_pin.sym} 2260 1030 0 1 {name=l119 lab=vssa}
-C {lab_pin.sym} 2260 1000 0 1 {name=l120 lab=vssa}
-T {matches MSN1} 2315 975 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1000 0 0 {name=MRN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 1000 0 0 {name=l121 lab=x_p_n}
-C {lab_pin.sym} 2580 970 0 1 {name=l122 lab=rst}
-C {lab_pin.sym} 2580 1030 0 1 {name=l123 lab=vssa}
-C {lab_pin.sym} 2580 1000 0 1 {name=l124 lab=vssa}
-T {matches MSN2} 2635 975 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MQP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1200 0 0 {name=l125 lab=rst}
-C {lab_pin.sym} 20 1170 0 1 {name=l126 lab=vdda}
-C {lab_pin.sym} 20 1230 0 1 {name=l127 lab=q_a}
-C {lab_pin.sym} 20 1200 0 1 {name=l128 lab=vdda}
-T {nor pull-up, 2x for the stack} 75 1175 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MQP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1300 0 0 {name=l129 lab=qb}
-C {lab_pin.sym} 20 1270 0 1 {name=l130 lab=q_a}
-C {lab_pin.sym} 20 1330 0 1 {name=l131 lab=q}
-C {lab_pin.sym} 20 1300 0 1 {name=l132 lab=vdda}
-T {nor pull-up, 2x for the stack} 75 1275 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1400 0 0 {name=MQN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 300 1400 0 0 {name=l133 lab=rst}
-C {lab_pin.sym} 340 1370 0 1 {name=l134 lab=q}
-C {lab_pin.sym} 340 1430 0 1 {name=l135 lab=vssa}
-C {lab_pin.sym} 340 1400 0 1 {name=l136 lab=vssa}
-T {nor pull-down} 395 1375 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1400 0 0 {name=MQN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1400 0 0 {name=l137 lab=qb}
-C {lab_pin.sym} 660 1370 0 1 {name=l138 lab=q}
-C {lab_pin.sym} 660 1430 0 1 {name=l139 lab=vssa}
-C {lab_pin.sym} 660 1400 0 1 {name=l140 lab=vssa}
-T {nor pull-down} 715 1375 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 1200 0 0 {name=l141 lab=set}
-C {lab_pin.sym} 980 1170 0 1 {name=l142 lab=vdda}
-C {lab_pin.sym} 980 1230 0 1 {name=l143 lab=qb_a}
-C {lab_pin.sym} 980 1200 0 1 {name=l144 lab=vdda}
-T {matches MQP1} 1035 1175 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1300 0 0 {name=MBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 1300 0 0 {name=l145 lab=q}
-C {lab_pin.sym} 980 1270 0 1 {name=l146 lab=qb_a}
-C {lab_pin.sym} 980 1330 0 1 {name=l147 lab=qb}
-C {lab_pin.sym} 980 1300 0 1 {name=l148 lab=vdda}
-T {matches MQP2} 1035 1275 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1400 0 0 {name=MBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1400 0 0 {name=l149 lab=set}
-C {lab_pin.sym} 1300 1370 0 1 {name=l150 lab=qb}
-C {lab_pin.sym} 1300 1430 0 1 {name=l151 lab=vssa}
-C {lab_pin.sym} 1300 1400 0 1 {name=l152 lab=vssa}
-T {matches MQN1} 1355 1375 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=MBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1400 0 0 {name=l153 lab=q}
-C {lab_pin.sym} 1620 1370 0 1 {name=l154 lab=qb}
-C {lab_pin.sym} 1620 1430 0 1 {name=l155 lab=vssa}
-C {lab_pin.sym} 1620 1400 0 1 {name=l156 lab=vssa}
-T {matches MQN2} 1675 1375 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1200 0 0 {name=MOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 1200 0 0 {name=l157 lab=qb}
-C {lab_pin.sym} 1940 1170 0 1 {name=l158 lab=vdda}
-C {lab_pin.sym} 1940 1230 0 1 {name=l159 lab=bit}
-C {lab_pin.sym} 1940 1200 0 1 {name=l160 lab=vdda}
-T {drives about 40 fF of line and loads in well under 1 ns} 1995 1175 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1300 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 1300 0 0 {name=l161 lab=qb}
-C {lab_pin.sym} 1940 1270 0 1 {name=l162 lab=bit}
-C {lab_pin.sym} 1940 1330 0 1 {name=l163 lab=vssa}
-C {lab_pin.sym} 1940 1300 0 1 {name=l164 lab=vssa}
-T {half the pmos width} 1995 1275 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 1200 0 0 {name=l165 lab=q}
-C {lab_pin.sym} 2420 1170 0 1 {name=l166 lab=vdda}
-C {lab_pin.sym} 2420 1230 0 1 {name=l167 lab=q_dummy}
-C {lab_pin.sym} 2420 1200 0 1 {name=l168 lab=vdda}
-T {dummy load, balances q against qb} 2475 1175 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 1300 0 0 {name=l169 lab=q}
-C {lab_pin.sym} 2420 1270 0 1 {name=l170 lab=q_dummy}
-C {lab_pin.sym} 2420 1330 0 1 {name=l171 lab=vssa}
-C {lab_pin.sym} 2420 1300 0 1 {name=l172 lab=vssa}
-T {dummy load, as MON} 2475 1275 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2880 1250 0 0 {name=CWBIT model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2880 1220 0 1 {name=l173 lab=bit}
-C {lab_pin.sym} 2880 1280 0 1 {name=l174 lab=vssa}
-T {estimate of the long bit line} 2955 1225 0 0 0.15 0.15 {}
+C {ipin.sym} -520 -880 0 0 {name=p1 lab=inp}
+C {ipin.sym} -370 -880 0 0 {name=p2 lab=inm}
+C {ipin.sym} -220 -880 0 0 {name=p3 lab=samp}
+C {ipin.sym} -70 -880 0 0 {name=p4 lab=samp_n}
+C {ipin.sym} 80 -880 0 0 {name=p5 lab=strobe}
+C {opin.sym} 230 -880 0 0 {name=p6 lab=bit}
+C {iopin.sym} 380 -880 0 0 {name=p7 lab=vdda}
+C {iopin.sym} 530 -880 0 0 {name=p8 lab=vssa}
+T {StrongARM comparator with sampled inputs and a NOR set-reset latch} -640 -960 0 0 0.4 0.4 {}
+T {Input sampling, both sides alike} -640 -810 0 0 0.25 0.25 {}
+N -560 -620 -650 -620 {}
+C {lab_pin.sym} -650 -620 0 0 {name=l1 lab=vssa}
+N -300 -620 -210 -620 {}
+C {lab_pin.sym} -210 -620 0 1 {name=l2 lab=vdda}
+C {lab_pin.sym} -520 -620 0 1 {name=l3 lab=samp}
+C {lab_pin.sym} -340 -620 0 0 {name=l4 lab=samp_n}
+N -560 -650 -560 -680 {}
+N -560 -680 -300 -680 {}
+N -300 -680 -300 -650 {}
+N -620 -680 -560 -680 {}
+C {lab_pin.sym} -620 -680 0 0 {name=l5 lab=inp}
+N -560 -590 -560 -560 {}
+N -560 -560 -300 -560 {}
+N -300 -560 -300 -590 {}
+N -300 -560 -140 -560 {}
+N -140 -560 -140 -540 {}
+C {lab_wire.sym} -200 -560 0 0 {name=l6 lab=hold_p}
+N -140 -480 -140 -440 {}
+N 560 -620 650 -620 {}
+C {lab_pin.sym} 650 -620 0 1 {name=l7 lab=vssa}
+N 300 -620 210 -620 {}
+C {lab_pin.sym} 210 -620 0 0 {name=l8 lab=vdda}
+C {lab_pin.sym} 520 -620 0 0 {name=l9 lab=samp}
+C {lab_pin.sym} 340 -620 0 1 {name=l10 lab=samp_n}
+N 560 -650 560 -680 {}
+N 560 -680 300 -680 {}
+N 300 -680 300 -650 {}
+N 620 -680 560 -680 {}
+C {lab_pin.sym} 620 -680 0 1 {name=l11 lab=inm}
+N 560 -590 560 -560 {}
+N 560 -560 300 -560 {}
+N 300 -560 300 -590 {}
+N 300 -560 140 -560 {}
+N 140 -560 140 -540 {}
+C {lab_wire.sym} 200 -560 0 1 {name=l12 lab=hold_m}
+N 140 -480 140 -440 {}
+N -140 -440 140 -440 {}
+C {lab_pin.sym} -140 -440 0 0 {name=l13 lab=vssa}
+T {small switch: settles the 150 fF hold node
+in a few ns, little injected charge} -660 -770 0 0 0.2 0.2 {}
+T {same width as the nmos, so their
+injected charges roughly cancel} -330 -770 0 0 0.2 0.2 {}
+T {copy of the inp switch, so injection
+and kickback are common mode} 440 -770 0 0 0.2 0.2 {}
+T {copy of MSPP} 210 -770 0 0 0.2 0.2 {}
+T {50 fF beside the 100 fF gate: kT/C under 0.2 mV,
+holds the sample through the decision} -500 -470 0 0 0.2 0.2 {}
+T {matches CHP} 300 -470 0 0 0.2 0.2 {}
+T {StrongARM latch, evaluates while strobe is high} -640 -400 0 0 0.25 0.25 {}
+N -140 -200 -140 -230 {}
+N -140 -60 -230 -60 {}
+C {lab_pin.sym} -230 -60 0 0 {name=l14 lab=vssa}
+N -140 80 -230 80 {}
+C {lab_pin.sym} -230 80 0 0 {name=l15 lab=vssa}
+N -320 -200 -320 -230 {}
+N -540 -200 -540 -230 {}
+N -140 -230 -140 -280 {}
+N -320 -230 -320 -280 {}
+N -540 -230 -540 -280 {}
+C {lab_pin.sym} -360 -200 0 0 {name=l16 lab=strobe}
+C {lab_pin.sym} -580 -200 0 0 {name=l17 lab=strobe}
+C {lab_pin.sym} -100 80 0 1 {name=l18 lab=hold_p}
+N -140 -170 -140 -140 {}
+N -140 -140 -140 -120 {}
+N -140 -120 -140 -100 {}
+N -140 -100 -140 -90 {}
+N -140 -30 -140 10 {}
+N -140 10 -140 50 {}
+N -320 -170 -320 -100 {}
+N -320 -100 -140 -100 {}
+C {lab_wire.sym} -260 -100 0 0 {name=l19 lab=x_p}
+N -540 -170 -540 10 {}
+N -540 10 -140 10 {}
+C {lab_wire.sym} -420 10 0 0 {name=l20 lab=di_p}
+N -140 110 -140 150 {}
+N -140 150 0 150 {}
+N -420 170 -420 150 {}
+N -420 150 -460 150 {}
+C {lab_pin.sym} -460 150 0 0 {name=l21 lab=x_p}
+N -420 230 -420 280 {}
+N 140 -200 140 -230 {}
+N 140 -60 230 -60 {}
+C {lab_pin.sym} 230 -60 0 1 {name=l22 lab=vssa}
+N 140 80 230 80 {}
+C {lab_pin.sym} 230 80 0 1 {name=l23 lab=vssa}
+N 320 -200 320 -230 {}
+N 540 -200 540 -230 {}
+N 140 -230 140 -280 {}
+N 320 -230 320 -280 {}
+N 540 -230 540 -280 {}
+C {lab_pin.sym} 360 -200 0 1 {name=l24 lab=strobe}
+C {lab_pin.sym} 580 -200 0 1 {name=l25 lab=strobe}
+C {lab_pin.sym} 100 80 0 0 {name=l26 lab=hold_m}
+N 140 -170 140 -140 {}
+N 140 -140 140 -120 {}
+N 140 -120 140 -100 {}
+N 140 -100 140 -90 {}
+N 140 -30 140 10 {}
+N 140 10 140 50 {}
+N 320 -170 320 -100 {}
+N 320 -100 140 -100 {}
+C {lab_wire.sym} 260 -100 0 1 {name=l27 lab=x_m}
+N 540 -170 540 10 {}
+N 540 10 140 10 {}
+C {lab_wire.sym} 420 10 0 1 {name=l28 lab=di_m}
+N 140 110 140 150 {}
+N 140 150 0 150 {}
+N 420 170 420 150 {}
+N 420 150 460 150 {}
+C {lab_pin.sym} 460 150 0 1 {name=l29 lab=x_m}
+N 420 230 420 280 {}
+N -100 -200 -100 -140 {}
+N -100 -140 -100 -60 {}
+N -100 -140 140 -140 {}
+N 100 -200 100 -120 {}
+N 100 -120 100 -60 {}
+N 100 -120 -140 -120 {}
+N 0 210 0 240 {}
+N 0 180 0 150 {}
+C {lab_wire.sym} -60 150 0 0 {name=l30 lab=tail}
+C {lab_pin.sym} -40 210 0 0 {name=l31 lab=strobe}
+N 0 240 0 280 {}
+N -560 -280 560 -280 {}
+C {lab_pin.sym} -560 -280 0 0 {name=l32 lab=vdda}
+N -420 280 420 280 {}
+C {lab_pin.sym} -420 280 0 0 {name=l33 lab=vssa}
+T {weak pmos pair: little output
+load keeps low common-mode
+decisions fast} -95 -265 0 0 0.2 0.2 {}
+T {matches M5} 150 -162 0 0 0.2 0.2 {}
+T {regenerative nmos at L=0.5u:
+its mismatch reaches the input
+at about 0.3x} -520 -70 0 0 0.2 0.2 {}
+T {matches M3} 240 -40 0 0 0.2 0.2 {}
+T {input pair: 10 um2 gives 1.7 mV
+sigma of offset, L=0.5u has
+the lower threshold} -520 40 0 0 0.2 0.2 {}
+T {matches M1} 240 100 0 0 0.2 0.2 {}
+T {resets the outputs
+within a few ns} -309 -165 0 0 0.2 0.2 {}
+T {matches MRXP} 235 -165 0 0 0.2 0.2 {}
+T {resets the inner nodes, so no
+memory of the last decision} -529 -165 0 0 0.2 0.2 {}
+T {matches MRDP} 455 -165 0 0 0.2 0.2 {}
+T {tail switch: pulls the
+common source down
+within the strobe edge} 90 185 0 0 0.2 0.2 {}
+T {wire estimate, matched} -540 240 0 0 0.2 0.2 {}
+T {wire estimate, matched} 435 240 0 0 0.2 0.2 {}
+T {Set-reset latch, holds the bit through reset} -640 330 0 0 0.25 0.25 {}
+T {Set needs x_p low and x_m back high, so the common-mode dip of a slow decision never sets both} -640 365 0 0 0.2 0.2 {}
+N -400 490 -400 460 {}
+N -400 630 -400 660 {}
+N -400 460 -400 420 {}
+N -400 660 -400 700 {}
+N -400 520 -400 560 {}
+N -400 560 -400 600 {}
+N -440 490 -460 490 {}
+N -460 490 -460 560 {}
+N -460 560 -460 630 {}
+N -460 630 -440 630 {}
+N -520 560 -460 560 {}
+C {lab_pin.sym} -520 560 0 0 {name=l34 lab=x_p}
+N -400 560 -280 560 {}
+T {sense inverter, same load
+on x_p and x_m} -320 468 0 0 0.2 0.2 {}
+T {sense inverter nmos} -320 608 0 0 0.2 0.2 {}
+N 200 490 200 460 {}
+N 200 630 200 660 {}
+N 200 460 200 420 {}
+N 200 660 200 700 {}
+N 200 520 200 560 {}
+N 200 560 200 600 {}
+N 160 490 140 490 {}
+N 140 490 140 560 {}
+N 140 560 140 630 {}
+N 140 630 160 630 {}
+N 80 560 140 560 {}
+C {lab_pin.sym} 80 560 0 0 {name=l35 lab=x_m}
+N 200 560 320 560 {}
+T {matches MXPP} 280 468 0 0 0.2 0.2 {}
+T {matches MXPN} 280 608 0 0 0.2 0.2 {}
+C {lab_pin.sym} -280 560 0 1 {name=l36 lab=x_p_n}
+C {lab_pin.sym} 320 560 0 1 {name=l37 lab=x_m_n}
+N -400 420 200 420 {}
+C {lab_pin.sym} -400 420 0 0 {name=l38 lab=vdda}
+N -400 700 200 700 {}
+C {lab_pin.sym} -400 700 0 0 {name=l39 lab=vssa}
+N -380 880 -380 850 {}
+N -380 1000 -470 1000 {}
+C {lab_pin.sym} -470 1000 0 0 {name=l40 lab=vdda}
+N -480 1140 -480 1170 {}
+N -280 1140 -280 1170 {}
+N -380 850 -380 810 {}
+N -380 910 -380 940 {}
+N -380 940 -380 970 {}
+C {lab_wire.sym} -380 940 0 1 {name=l41 lab=set_a}
+N -380 1030 -380 1080 {}
+N -480 1110 -480 1080 {}
+N -480 1080 -380 1080 {}
+N -380 1080 -280 1080 {}
+N -280 1080 -280 1110 {}
+C {lab_wire.sym} -430 1080 0 0 {name=l42 lab=set}
+N -480 1170 -480 1210 {}
+N -280 1170 -280 1210 {}
+N -420 880 -540 880 {}
+N -540 880 -540 1010 {}
+N -540 1010 -540 1140 {}
+N -540 1140 -520 1140 {}
+N -600 1010 -540 1010 {}
+C {lab_pin.sym} -600 1010 0 0 {name=l43 lab=x_p}
+N -340 1000 -220 1000 {}
+N -220 1000 -220 1070 {}
+N -220 1070 -220 1140 {}
+N -220 1140 -240 1140 {}
+N -160 1070 -220 1070 {}
+C {lab_pin.sym} -160 1070 0 1 {name=l44 lab=x_m_n}
+T {nor pull-up, 2x for the stack} -300 868 0 0 0.2 0.2 {}
+T {nor pull-up, 2x for the stack} -369 1036 0 0 0.2 0.2 {}
+T {nor pull-down} -560 1176 0 0 0.2 0.2 {}
+T {nor pull-down} -268 1176 0 0 0.2 0.2 {}
+N 280 880 280 850 {}
+N 280 1000 190 1000 {}
+C {lab_pin.sym} 190 1000 0 0 {name=l45 lab=vdda}
+N 180 1140 180 1170 {}
+N 380 1140 380 1170 {}
+N 280 850 280 810 {}
+N 280 910 280 940 {}
+N 280 940 280 970 {}
+C {lab_wire.sym} 280 940 0 1 {name=l46 lab=rst_a}
+N 280 1030 280 1080 {}
+N 180 1110 180 1080 {}
+N 180 1080 280 1080 {}
+N 280 1080 380 1080 {}
+N 380 1080 380 1110 {}
+C {lab_wire.sym} 230 1080 0 0 {name=l47 lab=rst}
+N 180 1170 180 1210 {}
+N 380 1170 380 1210 {}
+N 240 880 120 880 {}
+N 120 880 120 1010 {}
+N 120 1010 120 1140 {}
+N 120 1140 140 1140 {}
+N 60 1010 120 1010 {}
+C {lab_pin.sym} 60 1010 0 0 {name=l48 lab=x_m}
+N 320 1000 440 1000 {}
+N 440 1000 440 1070 {}
+N 440 1070 440 1140 {}
+N 440 1140 420 1140 {}
+N 500 1070 440 1070 {}
+C {lab_pin.sym} 500 1070 0 1 {name=l49 lab=x_p_n}
+T {matches MSP1} 360 868 0 0 0.2 0.2 {}
+T {matches MSP2} 291 1036 0 0 0.2 0.2 {}
+T {matches MSN1} 100 1176 0 0 0.2 0.2 {}
+T {matches MSN2} 392 1176 0 0 0.2 0.2 {}
+N -380 810 280 810 {}
+C {lab_pin.sym} -380 810 0 0 {name=l50 lab=vdda}
+N -480 1210 380 1210 {}
+C {lab_pin.sym} -480 1210 0 0 {name=l51 lab=vssa}
+N -380 1370 -380 1340 {}
+N -380 1490 -470 1490 {}
+C {lab_pin.sym} -470 1490 0 0 {name=l52 lab=vdda}
+N -480 1630 -480 1660 {}
+N -280 1630 -280 1660 {}
+N -380 1340 -380 1300 {}
+N -380 1400 -380 1430 {}
+N -380 1430 -380 1460 {}
+C {lab_wire.sym} -380 1430 0 1 {name=l53 lab=q_a}
+N -380 1520 -380 1570 {}
+N -480 1600 -480 1570 {}
+N -480 1570 -380 1570 {}
+N -380 1570 -280 1570 {}
+N -280 1570 -280 1600 {}
+C {lab_wire.sym} -430 1570 0 0 {name=l54 lab=q}
+N -480 1660 -480 1700 {}
+N -280 1660 -280 1700 {}
+N -420 1370 -540 1370 {}
+N -540 1370 -540 1500 {}
+N -540 1500 -540 1630 {}
+N -540 1630 -520 1630 {}
+N -600 1500 -540 1500 {}
+C {lab_pin.sym} -600 1500 0 0 {name=l55 lab=rst}
+N -340 1490 -220 1490 {}
+N -220 1490 -220 1560 {}
+N -220 1560 -220 1630 {}
+N -220 1630 -240 1630 {}
+N -160 1560 -220 1560 {}
+C {lab_pin.sym} -160 1560 0 1 {name=l56 lab=qb}
+T {nor pull-up, 2x for the stack} -300 1358 0 0 0.2 0.2 {}
+T {nor pull-up, 2x for the stack} -369 1526 0 0 0.2 0.2 {}
+T {nor pull-down} -560 1666 0 0 0.2 0.2 {}
+T {nor pull-down} -268 1666 0 0 0.2 0.2 {}
+N 280 1370 280 1340 {}
+N 280 1490 190 1490 {}
+C {lab_pin.sym} 190 1490 0 0 {name=l57 lab=vdda}
+N 180 1630 180 1660 {}
+N 380 1630 380 1660 {}
+N 280 1340 280 1300 {}
+N 280 1400 280 1430 {}
+N 280 1430 280 1460 {}
+C {lab_wire.sym} 280 1430 0 1 {name=l58 lab=qb_a}
+N 280 1520 280 1570 {}
+N 180 1600 180 1570 {}
+N 180 1570 280 1570 {}
+N 280 1570 380 1570 {}
+N 380 1570 380 1600 {}
+C {lab_wire.sym} 230 1570 0 0 {name=l59 lab=qb}
+N 180 1660 180 1700 {}
+N 380 1660 380 1700 {}
+N 240 1370 120 1370 {}
+N 120 1370 120 1500 {}
+N 120 1500 120 1630 {}
+N 120 1630 140 1630 {}
+N 60 1500 120 1500 {}
+C {lab_pin.sym} 60 1500 0 0 {name=l60 lab=set}
+N 320 1490 440 1490 {}
+N 440 1490 440 1560 {}
+N 440 1560 440 1630 {}
+N 440 1630 420 1630 {}
+N 500 1560 440 1560 {}
+C {lab_pin.sym} 500 1560 0 1 {name=l61 lab=q}
+T {matches MQP1} 360 1358 0 0 0.2 0.2 {}
+T {matches MQP2} 291 1526 0 0 0.2 0.2 {}
+T {matches MQN1} 100 1666 0 0 0.2 0.2 {}
+T {matches MQN2} 392 1666 0 0 0.2 0.2 {}
+N -380 1300 280 1300 {}
+C {lab_pin.sym} -380 1300 0 0 {name=l62 lab=vdda}
+N -480 1700 380 1700 {}
+C {lab_pin.sym} -480 1700 0 0 {name=l63 lab=vssa}
+N -400 1860 -400 1830 {}
+N -400 2000 -400 2030 {}
+N -400 1830 -400 1790 {}
+N -400 2030 -400 2070 {}
+N -400 1890 -400 1930 {}
+N -400 1930 -400 1970 {}
+N -440 1860 -460 1860 {}
+N -460 1860 -460 1930 {}
+N -460 1930 -460 2000 {}
+N -460 2000 -440 2000 {}
+N -520 1930 -460 1930 {}
+C {lab_pin.sym} -520 1930 0 0 {name=l64 lab=qb}
+N -400 1930 -280 1930 {}
+T {drives about 40 fF of line
+and loads in well under 1 ns} -320 1838 0 0 0.2 0.2 {}
+T {half the pmos width} -320 1978 0 0 0.2 0.2 {}
+N 200 1860 200 1830 {}
+N 200 2000 200 2030 {}
+N 200 1830 200 1790 {}
+N 200 2030 200 2070 {}
+N 200 1890 200 1930 {}
+N 200 1930 200 1970 {}
+N 160 1860 140 1860 {}
+N 140 1860 140 1930 {}
+N 140 1930 140 2000 {}
+N 140 2000 160 2000 {}
+N 80 1930 140 1930 {}
+C {lab_pin.sym} 80 1930 0 0 {name=l65 lab=q}
+N 200 1930 320 1930 {}
+T {dummy load, balances
+q against qb} 280 1838 0 0 0.2 0.2 {}
+T {dummy load, as MON} 280 1978 0 0 0.2 0.2 {}
+N -200 1990 -200 2070 {}
+N -280 1930 -200 1930 {}
+N -200 1930 -120 1930 {}
+C {lab_pin.sym} -120 1930 0 1 {name=l66 lab=bit}
+T {estimate of the long
+bit line} -185 2010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1930 0 1 {name=l67 lab=q_dummy}
+N -400 1790 200 1790 {}
+C {lab_pin.sym} -400 1790 0 0 {name=l68 lab=vdda}
+N -400 2070 200 2070 {}
+C {lab_pin.sym} -400 2070 0 0 {name=l69 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 -620 0 1 {name=MSPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -620 0 0 {name=MSPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -620 0 0 {name=MSMN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -620 0 1 {name=MSMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -140 -510 0 0 {name=CHP model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 140 -510 0 1 {name=CHM model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 210 0 0 {name=MT l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 80 0 1 {name=M1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 80 0 0 {name=M2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -60 0 1 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -60 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -200 0 1 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -200 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -200 0 0 {name=MRXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -200 0 1 {name=MRXM l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -200 0 0 {name=MRDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 1 {name=MRDM l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -420 200 0 0 {name=CWXP model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 420 200 0 0 {name=CWXM model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 490 0 0 {name=MXPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 630 0 0 {name=MXPN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 490 0 0 {name=MXMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 630 0 0 {name=MXMN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 880 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 1000 0 1 {name=MSP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1140 0 0 {name=MSN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 1140 0 1 {name=MSN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 880 0 0 {name=MRP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 1 {name=MRP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1140 0 0 {name=MRN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1140 0 1 {name=MRN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1370 0 0 {name=MQP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 1490 0 1 {name=MQP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1630 0 0 {name=MQN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 1630 0 1 {name=MQN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1370 0 0 {name=MBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1490 0 1 {name=MBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1630 0 0 {name=MBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1630 0 1 {name=MBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 1860 0 0 {name=MOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 2000 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 1860 0 0 {name=MDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 2000 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -200 1960 0 0 {name=CWBIT model=cparasitic C=15f spiceprefix=X}
