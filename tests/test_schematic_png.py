@@ -72,3 +72,13 @@ def test_empty_drawing_fails():
 def test_missing_schematic_fails(tmp_path):
     assert schematic_png.main([str(tmp_path / "nocell.sch"), str(tmp_path / "out.png")]) == 1
     assert not (tmp_path / "out.png").exists()
+
+
+def test_rotated_text_turns_about_its_anchor():
+    mvg = schematic_png.svg_to_mvg(svg(
+        '<path class="l4" d="M0 0L40 40"/>'
+        '<text fill="#0055ee" font-size="6" transform="translate(30, 20) rotate(270)" >vdda</text>'))
+    assert "translate 30.0,20.0\nrotate 270.0\ntext 0,0 'vdda'" in mvg
+    with pytest.raises(RuntimeError):
+        schematic_png.svg_to_mvg(svg(
+            '<text fill="#0055ee" font-size="6" transform="translate(30, 20) rotate(x)" >v</text>'))

@@ -140,11 +140,18 @@ def svg_to_mvg(svg):
             if not (place and size and body):
                 raise RuntimeError(f"unparsed SVG text: {element[:120]}")
             x, y, height = float(place.group(1)), float(place.group(2)), float(size.group(1))
-            if "rotate" in element:
-                raise RuntimeError(f"rotated text is not drawn: {element[:120]}")
-            xs += [x, x + len(body.group(1)) * height * 0.6]
-            ys += [y - height, y + height * 0.3]
-            shapes.append(("text", style, (x, y, height, body.group(1))))
+            turn = re.search(r'rotate\(([-\d.e]+)\)', element)
+            if "rotate" in element and not turn:
+                raise RuntimeError(f"unparsed SVG text rotation: {element[:120]}")
+            angle = float(turn.group(1)) if turn else 0.0
+            length = len(body.group(1)) * height * 0.6
+            if angle % 180:
+                xs += [x - height, x + height]
+                ys += [y - length, y + length]
+            else:
+                xs += [x, x + length]
+                ys += [y - height, y + height * 0.3]
+            shapes.append(("text", style, (x, y, height, body.group(1), angle)))
         elif element.startswith("<circle"):
             values = {key: float(value) for key, value in
                       re.findall(r'\b(cx|cy|r)="([-\d.e]+)"', element)}
@@ -177,9 +184,13 @@ def svg_to_mvg(svg):
         fill = style.get("fill", "none")
         opacity = style.get("fill-opacity", "1")
         if kind == "text":
-            x, y, size, body = shape
-            mvg += ["stroke none", "fill-opacity 1", f"fill '{fill}'", f"font-size {size}",
-                    f"text {x},{y} '{mvg_string(body)}'"]
+            x, y, size, body, angle = shape
+            mvg += ["stroke none", "fill-opacity 1", f"fill '{fill}'", f"font-size {size}"]
+            if angle:
+                mvg += ["push graphic-context", f"translate {x},{y}", f"rotate {angle}",
+                        f"text 0,0 '{mvg_string(body)}'", "pop graphic-context"]
+            else:
+                mvg.append(f"text {x},{y} '{mvg_string(body)}'")
             continue
         # fill-opacity after fill would make a fill of none opaque black
         mvg += [f"stroke '{stroke}'", f"fill-opacity {opacity}", f"fill '{fill}'"]
