@@ -29,8 +29,8 @@ def _check_bits(bits):
     return bits.astype(int)
 
 
-def conversion_error_pct(bits, edge_times, t_en, ideal):
-    """Error of the 128 bits whose edges come at or after t_en + 3 us (times in s)."""
+def conversion_window(bits, edge_times, t_en):
+    """The 128 bits whose edges come at or after t_en + 3 us (times in s)."""
     bits = _check_bits(bits)
     edge_times = np.asarray(edge_times, dtype=float)
     first = int(np.searchsorted(edge_times, t_en + SETTLE_US * 1e-6 - 1e-12))
@@ -38,7 +38,22 @@ def conversion_error_pct(bits, edge_times, t_en, ideal):
         raise WaveformError(
             f"only {max(len(bits) - first, 0)} bits from {t_en * 1e6 + SETTLE_US:.3f} us on, "
             f"{WINDOW} needed")
-    return window_error_pct(bits[first:first + WINDOW], ideal)
+    return bits[first:first + WINDOW]
+
+
+def conversion_error_pct(bits, edge_times, t_en, ideal):
+    """Error of the 128 bits whose edges come at or after t_en + 3 us (times in s)."""
+    return window_error_pct(conversion_window(bits, edge_times, t_en), ideal)
+
+
+def agreement_pct(model_bits, transistor_bits):
+    """Difference of the ones densities of two 128-bit windows, in % of full scale."""
+    model_bits = _check_bits(model_bits)
+    transistor_bits = _check_bits(transistor_bits)
+    if len(model_bits) != WINDOW or len(transistor_bits) != WINDOW:
+        raise WaveformError(f"windows of {len(model_bits)} and {len(transistor_bits)} bits, "
+                            f"{WINDOW} each needed")
+    return 100 * abs(float(np.mean(model_bits)) - float(np.mean(transistor_bits)))
 
 
 def wake_up_us(bits, edge_times, t_en, ideal, limit_pct=CONVERSION_LIMIT_PCT):
