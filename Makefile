@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 export PYTHONPATH := python
 
-.PHONY: all netlists rtl layout lvs_netlists layout_png schematic_png sim flow test pytest signoff clean crossings runs comp_offset
+.PHONY: all netlists rtl layout lvs_netlists layout_png schematic_png sim reading model_params flow test pytest signoff clean crossings runs comp_offset
 
 all: netlists rtl layout lvs_netlists
 
@@ -75,6 +75,17 @@ SIM_DIR := build/signoff/sabel.sim.conversion/spec/conversion/typical_cdiff_0.25
 sim: all
 	signoff sim signoff/sabel.toml conversion --corner typical --at cdiff=0.25p
 	$(PYTHON) -m sabel.reading $(SIM_DIR)
+
+# Fast path: one reading from the loop model fitted at typical, in seconds (make reading CDIFF=0.25p)
+reading:
+	@test -n "$(CDIFF)" || { echo "usage: make reading CDIFF=0.25p" >&2; exit 1; }
+	$(PYTHON) -m sabel.model_reading $(CDIFF)
+
+# Parameters of that model, from the model bench's fit at typical
+model_params: all
+	signoff sim signoff/sabel.toml model --corner typical --out build/model_params
+	{ echo "// Copied by make model_params from the model bench's run at typical (signoff sim, schematics)"; \
+	  cat build/model_params/spec/model/typical/sabel_loop_params.svh; } > model/sabel_loop_typical.svh
 
 # Recorded runs outside CI; their figures go into doc/design_notes.md and doc/design_review.rst
 CROSSINGS := slow_hot,fast_hot_low,fast_cold_high,slow_cold_bcs,fast_hot_wcs,typical_bcs,typical_wcs

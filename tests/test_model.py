@@ -183,3 +183,36 @@ def test_model_calibration_cancels_both_signs(model, offset, trim):
 def test_model_bench_rejects_a_bad_command(model):
     with pytest.raises(ModelError):
         run(model, "reset\nenable\nrun x\n")
+
+
+# The fast reading path
+
+def test_capacitance_parsing():
+    from sabel.model_reading import capacitance
+    assert capacitance("0.25p") == pytest.approx(0.25e-12)
+    assert capacitance("-120f") == pytest.approx(-120e-15)
+    assert capacitance("1e-13") == pytest.approx(1e-13)
+    for text in ("", "0.25 pF", "p", "0.2.5p"):
+        with pytest.raises(ValueError):
+            capacitance(text)
+
+
+@pytest.mark.parametrize("cdiff", [0.3e-12, -0.3e-12, 0.05e-12])
+def test_reading_follows_input_and_sign(tmp_path, cdiff):
+    from sabel.model_reading import read
+    parameters = tmp_path / "parameters.svh"
+    parameters.write_text(fit.verilog_parameters(NOMINAL, 2))
+    cq, value = read(cdiff, tmp_path / "run", parameters)
+    assert cq == NOMINAL["CQ"]
+    assert value == pytest.approx(cdiff, abs=3e-15)
+
+
+def test_reading_rejects_beyond_full_scale_and_a_bad_file(tmp_path):
+    from sabel.model_reading import read
+    parameters = tmp_path / "parameters.svh"
+    parameters.write_text(fit.verilog_parameters(NOMINAL, 2))
+    with pytest.raises(ValueError):
+        read(0.6e-12, tmp_path / "run", parameters)
+    parameters.write_text("`define SABEL_LOOP_PARAMS .VDDA(1.2)\n")
+    with pytest.raises(ValueError):
+        read(0.1e-12, tmp_path / "run", parameters)
