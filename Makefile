@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 export PYTHONPATH := python
 
-.PHONY: all netlists rtl layout lvs_netlists layout_png schematic_png sim reading model_params flow test pytest signoff clean crossings runs comp_offset
+.PHONY: all netlists rtl layout lvs_netlists layout_png schematic_png plots sim reading model_params flow test pytest signoff clean crossings runs comp_offset
 
 all: netlists rtl layout lvs_netlists
 
@@ -75,6 +75,20 @@ SIM_DIR := build/signoff/sabel.sim.conversion/spec/conversion/typical_cdiff_0.25
 sim: all
 	signoff sim signoff/sabel.toml conversion --corner typical --at cdiff=0.25p
 	$(PYTHON) -m sabel.reading $(SIM_DIR)
+
+# Plots of the datasheet from recorded runs at one corner each, committed with this generator
+PLOTS := build/plots
+plots: all
+	signoff sim signoff/sabel.toml model --corner typical --out $(PLOTS)/model
+	signoff sim signoff/sabel.toml calibration --corner typical --at offset=1.5p --samples 0 \
+	  --out $(PLOTS)/calibration
+	signoff sim signoff/sabel.toml power_down --corner fast --out $(PLOTS)/power_down
+	$(PYTHON) -m sabel.plots model $(PLOTS)/model/spec/model/typical doc/plot_model_typical.png \
+	  "typical, model fitted to the schematics"
+	$(PYTHON) -m sabel.plots calibration $(PLOTS)/calibration/spec/calibration/typical_offset_1.5p \
+	  doc/plot_calibration_typical.png "typical, +1.5 pF, schematics"
+	$(PYTHON) -m sabel.plots power_down $(PLOTS)/power_down/spec/power_down/fast \
+	  doc/plot_power_down_fast.png "fast corner, 70 C, schematics"
 
 # Fast path: one reading from the loop model fitted at typical, in seconds (make reading CDIFF=0.25p)
 reading:

@@ -14,5 +14,11 @@ meas tran i_a avg i(vdda) from=25u to=35u
 meas tran i_r avg i(vref) from=25u to=35u
 let idd_na = -(i_a + i_r)*1e9
 print idd_na
+
+* supply current over the run, for the datasheet's plot
+let supply_na = -(i(vdda) + i(vref))*1e9
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(en) supply_na
 .endc
 .end

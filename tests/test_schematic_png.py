@@ -82,3 +82,14 @@ def test_rotated_text_turns_about_its_anchor():
     with pytest.raises(RuntimeError):
         schematic_png.svg_to_mvg(svg(
             '<text fill="#0055ee" font-size="6" transform="translate(30, 20) rotate(x)" >v</text>'))
+
+
+def test_large_drawing_is_drawn_wider():
+    # 4000 units at 1600 px would be 0.39 px a unit: drawn at MIN_SCALE instead
+    mvg = schematic_png.svg_to_mvg(svg('<path class="l4" d="M0 0L4000 10"/>'))
+    scale = schematic_png.MIN_SCALE
+    assert f"affine {scale},0,0,{scale}," in mvg
+    assert mvg.startswith(f"viewbox 0 0 {round(4000 * scale) + 2 * schematic_png.BORDER} ")
+    # and no wider than MAX_WIDTH
+    mvg = schematic_png.svg_to_mvg(svg('<path class="l4" d="M0 0L40000 10"/>'))
+    assert mvg.startswith(f"viewbox 0 0 {schematic_png.MAX_WIDTH} ")

@@ -8,6 +8,10 @@ import tempfile
 from pathlib import Path
 
 WIDTH = 1600
+# a large sheet is drawn wider, at MIN_SCALE pixels a unit of xschem's SVG up to MAX_WIDTH,
+# so that its labels stay as readable as on a small sheet
+MIN_SCALE = 0.75
+MAX_WIDTH = 5000
 BORDER = 20
 LINE_PX = 1.4
 MARGIN = 400
@@ -174,8 +178,11 @@ def svg_to_mvg(svg):
 
     left, top, right, bottom = min(xs), min(ys), max(xs), max(ys)
     scale = (WIDTH - 2 * BORDER) / (right - left)
+    if scale < MIN_SCALE:
+        scale = min(MIN_SCALE, (MAX_WIDTH - 2 * BORDER) / (right - left))
+    width = round((right - left) * scale) + 2 * BORDER
     height = round((bottom - top) * scale) + 2 * BORDER
-    mvg = [f"viewbox 0 0 {WIDTH} {height}", "fill white", f"rectangle 0,0 {WIDTH},{height}",
+    mvg = [f"viewbox 0 0 {width} {height}", "fill white", f"rectangle 0,0 {width},{height}",
            f"affine {scale},0,0,{scale},{BORDER - left * scale},{BORDER - top * scale}",
            "font 'DejaVu-Sans'", "stroke-linecap round", "stroke-linejoin round",
            f"stroke-width {LINE_PX / scale}"]

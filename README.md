@@ -147,7 +147,34 @@ The blocks are xschem schematics in `xschem/` (sabel_fe, sabel_ota, sabel_comp, 
 sabel_phase), the top level is `spice/sabel_cdc.spice`, and the calibration logic is
 `rtl/sabel_ctrl.sv`, which runs in ngspice through d_cosim on Icarus. The benches are plain ngspice
 decks in `benches/`, and `python/sabel/` holds the measurements and the host decoder. Design notes
-are in `doc/design_notes.md` and the review of the plan in `doc/design_review.rst`.
+are in `doc/design_notes.md`, the review of the plan in `doc/design_review.rst`, and the datasheet
+for an integrator in `doc/datasheet.md`.
+
+### Loop model
+
+`model/sabel_loop.sv` is a real-number model of the loop, one step a clock edge, for records too
+long for the transistors. In phase 2 the integrator output x (against vcom) takes the plates'
+charge, (CS - CR + offset - code*C_UNIT + half*C_HALF -/+ CQ)*VDDA/CI, of which a fraction
+UNSETTLED is still missing at the end of phase 2, plus a sampled noise charge of each phase, and
+the whole is divided by 1 + (C_SUM + CS + CR)/(CI*(A+1)), the charge that the summing node keeps
+because the OTA's gain A(x) is finite. At the rising edge the comparator decides on
+x/(1 + 1/A) - COMP_OFFSET plus its decision noise. It drives sabel_ctrl unchanged, so the same
+model runs the calibration search.
+
+`python3 -m sabel.fit` takes every parameter from block decks simulated at the corner: the OTA's
+gain over the swing (benches/ota_gain.spice), CI and CQ from their replicas there, the DAC unit,
+the half unit and the summing node from benches/model_caps.spice, the phase-2 settling from the
+tail of benches/fe_block.spice, the comparator's offset from benches/comp_block.spice at vcom, and
+the noise of each phase and the comparator's decision noise from `.noise` in
+benches/model_noise.spice. ngspice has no periodic noise analysis, so the noise parameters are
+estimates, and the model's output says so. The fit stops when a deck fails or a parameter leaves
+its physical range. The model bench (`python3 -m sabel.model_bench`) calibrates the model from
+two offsets that leave a residual of each sign, sweeps 201 inputs across +/- min(0.5 pF,
+0.95*CQ), reads each with the host's sinc2 over 256 cycles and prints the rms deviation from the
+best-fit line (`resolution_ff`), its noise part, the same over the full +/- 0.5 pF and the
+leakage per cycle. The conversion bench runs the same fit and the model at its own input and
+seed, and prints `agreement_pct`, the difference of the two ones densities over the judged 128
+cycles.
 
 ## Setting up and running
 

@@ -133,6 +133,58 @@ gaps in what the flow reports were met while building its reader.
   5_route_drc.rpt. The reader counts the report's entries and requires the router's own count in
   5_2_route.json to agree, so that neither a missing nor an emptied report reads as zero.
 
+## Loop model, logic bench and fault
+
+The figures in this section come from `signoff sim signoff/sabel.toml model` at the three
+corners on the working tree of this change, with the model fitted to the schematics, and from
+runs of the model and the logic in Icarus in /tmp.
+
+### Loop model
+
+- **A 41-point sweep missed the dead zones.** With 41 inputs 23.7 fF apart the resolution of a
+  model with the booster on the wrong fold node read 0.67 fF at typical, but most inputs fell
+  between the dead zones that a leaky loop locks into near simple ratios. The sweep has 201
+  inputs, 4.7 fF apart at typical, and the figures moved little for the landed circuit (0.171 to
+  0.169 fF at typical) because its leakage is small.
+- **The resolution row does not see a broken booster.** The landed circuit reads 0.17, 0.22 and
+  0.15 fF at typical, slow and fast against the 1.0 fF row. Slips that we tried on the OTA's
+  netlist moved it no further than 0.82 fF (booster input on the wrong fold node: 0.67, 0.82 and
+  0.53 fF at typical, slow and fast; the booster's other input on the same node: 0.66 fF; the
+  output cascode on ibias, so not boosted: 0.39 fF; the pmos cascodes on bp: 0.18 fF; a tenth of
+  the input pair's width: 0.20 fF). In the model alone the row is crossed only below about 36 dB
+  of gain or with ten times the sampled noise. The leakage per cycle is therefore a figure of the
+  model bench with a row of its own, loop_leakage at 0.5 %. The landed circuit leaks 0.040 %,
+  0.046 % and 0.039 %, and the booster on the wrong fold node (gain 42 to 46 dB) leaks over 1 %,
+  so that slip is the planted circuit fault of the model.
+- **A ringing phase-2 tail stopped the fit.** The settling is taken from the last 100 ns of a
+  phase 2 of fe_block as an exponential. At the fast corner with the booster fault the two halves
+  moved by +28.2 and -5.4 uV, which no decaying exponential gives, and the fit stopped. Such a
+  tail is now taken as its last 50 ns of movement still to come.
+- **The calibration in the model depends on its noise draws.** With noise the trim from +1.5 pF
+  plus 0.3 of a unit at slow with the booster fault once left +24 fF instead of -10 fF, because
+  a decision near its threshold went the other way. The model bench calibrates with noise, as the
+  transistors do, and prints the residuals it got. It no longer stops when they are not of both
+  signs; it says so and takes the figures with those residuals.
+- **Icarus.** A `case` on a `string` variable gave "operand width mismatch" errors in vvp, so
+  the host testbench reads its command words into a vector. `$fscanf` with `%d` reads a word
+  such as "x" as an unknown number, which `cycles < 1` does not catch, so the testbench tests it
+  with `$isunknown`. `$finish(1)` leaves vvp's exit status at 0, so the Python side fails on any
+  line that starts with ERROR.
+- **Poly resistors make noise in .noise.** One rppd of w = 0.5 um and l = 170 um (173 kOhm at
+  typical, from its operating point) gave 2.396 uV over 1 to 3 kHz in `.noise`, against 2.39 uV
+  from 4kTR. Checked once, at typical, in /tmp.
+
+### Calibration logic
+
+- **A short en low was missed.** sabel_ctrl sampled en only at rising clock edges, while int_rst
+  follows !en at once, so 400 ns of en low inside a search step reset the integrator but left the
+  search running without the wake-up delay. A flag set at once while en or rst_n is low, and
+  cleared at the first rising edge with both high, now makes that edge the first cycle awake.
+  An en low that spans an edge runs exactly as before. The logic bench's five searches cut by
+  400 ns of en low fail 441 checks on the landed logic and none on the new one.
+- **cal held high through reset started a search.** The previous value of cal reset to low, so a
+  level held through the release of rst_n looked like a rising edge. It now resets to high.
+
 ## Drawn core, repairs and simulator stops
 
 Unless a note names another run, the figures in this section come from `signoff sim` runs of
