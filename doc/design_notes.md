@@ -454,6 +454,14 @@ time in all. On a 2-core machine that is some 122 min if the runs there are no f
 with eight at once, so the CI limit of 120 min is already at risk before the extracted core or
 the loop model adds anything.
 
+The conversion bench now runs as a command (python3 -m sabel.conversion_bench) that composes
+the same deck as signoff did, with the same netlist, and then fits the loop model at its corner
+(about 40 s of block decks) and runs it (under a second). In one sitting with the model's plot
+runs going, the typical conversion from +0.25 pF took 1,139 s in all on this tree, against 1,074
+and 1,088 s for the deck alone on aa9bcb1 and 8f4f7ec in the 16:02 sitting above, and its figures
+were those of 8f4f7ec (0.0146 %, wake-up 1.50 us, 73.15 uW). The transistor part is unchanged at
+about 7.9 s per simulated us; the fit adds about 0.3 s per simulated us of the 137 us run.
+
 ## CPU time of the last landed run
 
 Each figure below is the time of one ngspice run on one thread in the `.ci/run` of commit 31c772c
