@@ -27,29 +27,47 @@ on Interface Circuits for CMOS-Integrable Bio-Chemical Sensors"), moved to 1.2 V
 
 ## Results
 
-The rows of signoff/sabel.toml simulate the schematic netlists with estimated wire loads. The
-front end, OTA and comparator are drawn (layout/), DRC-clean and LVS-matched, and their own
-configurations simulate their extractions. The converter rows do not use the extractions yet,
-because with them the converter runs stop with "timestep too small" at the looser tolerance that
-would make them affordable: the kit's PSP model diverges to NaN when a long step spans a delayed
-edge of the phase generator (doc/design_notes.md, "Cause of the simulator stops", and
+The rows of signoff/sabel.toml simulate the schematic netlists with estimated wire loads, and
+the model rows run the loop model fitted to those schematics at each corner. The front end, OTA
+and comparator are drawn (layout/), DRC-clean and LVS-matched, and their own configurations
+simulate their extractions. The converter rows do not use the extractions yet, because with them
+the converter runs stop with "timestep too small" at the looser tolerance that would make them
+affordable: the kit's PSP model diverges to NaN when a long step spans a delayed edge of the
+phase generator (doc/design_notes.md, "Cause of the simulator stops", and
 `layout_in_converter_rows` in signoff/pending). The figures below come from the `.ci/run` of
-commit 8f4f7ec on a clean clone with an empty HOME (40.2 min on 8 cores; the run folders of
-`signoff run signoff/sabel.toml` and of the three analog configurations).
+commit 92d6ad7 on a clean clone with an empty HOME (37.6 min on 8 cores, 233 min of CPU; the run
+folders of `signoff run signoff/sabel.toml` and of the three analog configurations). sabel ended
+SIGNOFF OPEN, with range_low_capacitance_corner its only failing row, which signoff/pending
+lists.
 
-| Row | Limit | Typical | Slow | Fast | Netlist |
+| Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
 | function_typical and conversion: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.015, 0.60 | 0.13, 0.25 | 0.37, 0.18 | schematic |
 | wake_up, us (+0.25, -0.40 pF) | at most 3 | 1.50, 0.50 | 0.50, 0.50 | 0.50, 0.50 | schematic |
-| active_power, uW (+0.25, -0.40 pF) | at most 150 | 73.1, 73.2 | 62.6, 62.6 | 85.1, 85.1 | schematic |
+| active_power, uW (+0.25, -0.40 pF; the row is at typical) | at most 150 | 73.1, 73.2 | 62.6, 62.6 | 85.1, 85.1 | schematic |
 | calibration and calibration_corners: residual after the check step, fF (+1.5, -1.7 pF) | at most 40 | 1.34, 13.0 | 7.72, 14.6 | 6.46, 8.63 | schematic |
 | calibration_mismatch: the same over four mismatch samples at typical, fF | at most 40 | 0.77 to 17.3 | | | schematic |
 | ota_gain, dB | at least 60 | 72.8 | 71.1 | 73.2 | schematic |
 | ota_stability: main loop margin, deg (phase 1, phase 2) | at least 60 | 82.7, 83.1 | 82.5, 82.9 | 82.0, 82.4 | schematic |
 | booster_stability: gain-boost loop margin, deg (phase 1, phase 2) | at least 60 | 76.1, 77.2 | 76.6, 77.9 | 75.7, 76.9 | schematic |
 | powerdown_current, nA (fast, 70 C) | at most 500 | | | 158 | schematic |
+| resolution, fF rms (sinc2 over 256 cycles, swept input) | at most 1.0 (stretch 0.5) | 0.169 | 0.222 | 0.148 | model |
+| loop_leakage, % a cycle | at most 0.5 | 0.040 | 0.046 | 0.039 | model |
+| range_trimmed_full_scale and range_low_capacitance_corner: resolution over +/- 0.5 pF, fF | at most 1.0 | 0.87 | 0.22 | 8.74 (unmet, pending) | model |
+| model_agreement: model against transistors over 128 cycles, % of full scale (+0.25, -0.40 pF) | at most 1.0 | 0, 0.78 | 0.78, 0.78 | 0.78, 0.78 | model and schematic |
+| logic_bench: failed checks of 9975; logic_reset: unknown outputs | 0; 0 | 0; 0 | | | logic in Icarus |
+| flow_violations; setup and hold slack, ns (slow; fast) | 0; at least 0 | 0; 298.9 and 0.381; 299.4 and 0.127 | | | routed logic |
 
-The planted fault of signoff/sabel.toml (the vcom header's polarity) was caught. The drawn
+The model's agreement is a count of 128 bits, so it moves in steps of 0.78 %. In five of the six
+conversions the model counted one more one than the transistors. The first bit of the window
+comes from the first cycle that integrates after the wake-up reset, and that cycle's CQ follows
+the comparator's decision in reset, which the model draws from its noise estimate while the
+transistors, silent in transient, decide on their offsets alone. The OTA's own offset (0.23 mV at
+typical), which the comparator sees beside its own, is not in the model.
+
+The three planted faults of signoff/sabel.toml were caught (the vcom header's polarity by
+powerdown_current, the booster's input on the wrong fold node by loop_leakage, and the trial bit
+kept on the wrong comparator polarity by logic_bench). The drawn
 blocks' own rows, from `signoff run signoff/sabel_ota.toml`, `sabel_fe.toml` and
 `sabel_comp.toml` in the same run (SIGNOFF PASS on each, DRC clean, LVS matched, and the planted
 layout fault of the front end caught):
@@ -179,9 +197,19 @@ cycles.
 ## Setting up and running
 
 ```
-bash .ci/run      # installs the Debian and Python packages, then runs make test
-make sim          # the whole converter at typical, then the host's reading of its bitstream
+bash .ci/run              # installs the Debian and Python packages, then runs make test
+make sim                  # the whole converter at typical, then the host's reading of its bitstream
+make reading CDIFF=0.25p  # one reading from the loop model fitted at typical, in under a second
 ```
+
+`make sim` is the transistor run: 137 us of the whole converter on one ngspice thread, which took
+19 min on this machine (1,139 s, `signoff sim` of the conversion bench at typical from +0.25 pF,
+with the model's fit), and it prints nothing until it ends. It then prints the host's reading of
+the 128 judged bits. `make reading` answers in under a second from the loop model with the
+parameters in model/sabel_loop_typical.svh (written by `make model_params`), and says that its
+reading comes from the model, not from transistors. At +0.25 pF it read +0.2514 pF; a single
+sinc2 reading of the model can sit a pattern step (1.6 fF) away from its input when noise shifts
+the bit pattern's phase.
 
 `make` netlists every cell, builds the logic for d_cosim and draws the front end, OTA and
 comparator from their Magic scripts in `layout/` into build/layout; `make test` runs pytest and
@@ -198,8 +226,10 @@ doc/design_review.rst:
 | `make layout_png` | doc/layout_*.png, pictures of the drawn blocks, made by python/sabel/layout_png.py |
 | `make flow` | the calibration logic through the kit's OpenROAD flow into build/flow, and its figures |
 | `make schematic_png` | doc/schematic_*.png, pictures of the cells' schematics, made by python/sabel/schematic_png.py |
+| `make plots` | the datasheet's plots from recorded runs at one corner each, made by python/sabel/plots.py |
+| `make model_params` | model/sabel_loop_typical.svh, the parameters of `make reading`, from the model bench's fit at typical |
 
 Tools: xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys (read_slang), OpenROAD with
-OpenROAD-flow-scripts under /opt/orfs/flow, KLayout, Magic, KLayout's Python module (`$PYTHON_EXE`), ImageMagick for the schematic pictures, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
+OpenROAD-flow-scripts under /opt/orfs/flow, KLayout, Magic, KLayout's Python module (`$PYTHON_EXE`), ImageMagick for the schematic pictures, Python 3 with NumPy and pytest (and Matplotlib 3.10.8 for `make plots`, which CI does not run), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
 last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which `make test` prints.

@@ -462,6 +462,12 @@ and 1,088 s for the deck alone on aa9bcb1 and 8f4f7ec in the 16:02 sitting above
 were those of 8f4f7ec (0.0146 %, wake-up 1.50 us, 73.15 uW). The transistor part is unchanged at
 about 7.9 s per simulated us; the fit adds about 0.3 s per simulated us of the 137 us run.
 
+The clean-clone `.ci/run` of 92d6ad7, with the model bench, the logic bench, the flow and the
+conversion as a command bench, took 37.6 min on 8 cores with an empty HOME, and 233 min of CPU,
+against 40.2 min for 8f4f7ec. On a 2-core machine that CPU alone is about 117 min, so CI's 120
+minutes would not hold there; the converter runs are still the cause, and `converter_speed` in
+signoff/pending stays open.
+
 ## CPU time of the last landed run
 
 Each figure below is the time of one ngspice run on one thread in the `.ci/run` of commit 31c772c
