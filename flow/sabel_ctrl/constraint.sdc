@@ -17,12 +17,15 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# Every port is timed against the rising edge at the clk pin, where the host and the
-# comparator's strobe take their clock too. The falling-edge register takes comp_bit (and en
-# as its enable) half a period after that edge, and dout leaves it for the next rising edge,
-# so those paths have half a period less the port's share.
-set inputs [all_inputs -no_clocks]
-set_input_delay -max [expr {$clk_period * $io_share}] -clock clk $inputs
-set_input_delay -min 0.0 -clock clk $inputs
+# The host moves en, cal and rst_n just after the falling edge of clk, so they are timed from that
+# edge, with no delay at the least; the falling-edge register takes en as its enable at that same
+# edge, which makes it a hold path. comp_bit comes from the comparator's strobe at the rising edge,
+# and the outputs are taken at the rising edge, so they are timed from it. Each port keeps a
+# fifth of the period for the world outside.
+set host_inputs [get_ports {en cal rst_n}]
+set_input_delay -max [expr {$clk_period * $io_share}] -clock clk -clock_fall $host_inputs
+set_input_delay -min 0.0 -clock clk -clock_fall $host_inputs
+set_input_delay -max [expr {$clk_period * $io_share}] -clock clk [get_ports comp_bit]
+set_input_delay -min 0.0 -clock clk [get_ports comp_bit]
 set_output_delay -max [expr {$clk_period * $io_share}] -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]

@@ -56,7 +56,7 @@ lists.
 | range_trimmed_full_scale and range_low_capacitance_corner: resolution over +/- 0.5 pF, fF | at most 1.0 | 0.87 | 0.22 | 8.74 (unmet, pending) | model |
 | model_agreement: model against transistors over 128 cycles, % of full scale (+0.25, -0.40 pF) | at most 1.0 | 0, 0.78 | 0.78, 0.78 | 0.78, 0.78 | model and schematic |
 | logic_bench: failed checks of 9975; logic_reset: unknown outputs | 0; 0 | 0; 0 | | | logic in Icarus |
-| flow_violations; setup and hold slack, ns (slow; fast) | 0; at least 0 | 0; 298.9 and 0.381; 299.4 and 0.127 | | | routed logic |
+| flow_violations; setup and hold slack, ns (slow; fast) | 0; at least 0 | 0; 98.5 and 0.397; 99.3 and 0.133 | | | routed logic |
 
 The model's agreement is a count of 128 bits, so it moves in steps of 0.78 %. In five of the six
 conversions the model counted one more one than the transistors. The first bit of the window
@@ -100,22 +100,24 @@ then `python3 -m sabel.flow_report`. The flow synthesises rtl/sabel_ctrl.sv with
 places it at 30 % utilisation, builds the clock tree, routes, adds fillers and extracts the
 parasitics for its final report. The constraints (flow/sabel_ctrl/constraint.sdc) give clk its
 real period of 1 us, 0.2 ns of setup and 0.05 ns of hold uncertainty and 5 % early and late
-derates, and time every other port against the rising clock edge, at most 200 ns (a fifth of the
-period) and at least 0 ns outside, driven by a sg13g2_buf_4 and loaded with 10 fF. The flow times
+derates. en, cal and rst_n, which the host moves just after the falling clock edge, are timed
+from that edge, and comp_bit and the outputs from the rising edge, each port with at most 200 ns
+(a fifth of the period) and at least 0 ns outside, driven by a sg13g2_buf_4 and loaded with
+10 fF. The flow times
 and repairs the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together,
 with a hold margin of 0.1 ns, and a hook after its final report writes the worst endpoints of each
 corner alone (6_finish_corners.rpt). The `flow` command bench of signoff/sabel.toml runs the script
 and the reader, which also counts the detailed router's violations. The figures below come from
-`signoff sim signoff/sabel.toml flow` on commit bc77212, which took 79 s of wall time on this
-machine. The six runs of the flow made while building it took 62 to 82 s each, on about one core,
+`signoff sim signoff/sabel.toml flow` on the tree of this version's constraints, which took 57 s
+of wall time on this machine. The six runs of the flow made while building it took 62 to 82 s each, on about one core,
 and gave the same figures.
 
 | Row | Limit | Figure | Worst path |
 |---|---|---|---|
 | flow_violations: detailed-routing violations | at most 0 | 0 | |
-| slack_slow_setup, ns | at least 0 | 298.822 | en into the enable of the falling-edge dout register |
-| slack_slow_hold, ns | at least 0 | 0.393 | between registers of the sequencer |
-| slack_fast_setup, ns | at least 0 | 299.399 | en into the enable of the falling-edge dout register |
+| slack_slow_setup, ns | at least 0 | 98.519 | en through to the int_rst output |
+| slack_slow_hold, ns | at least 0 | 0.397 | between registers of the sequencer |
+| slack_fast_setup, ns | at least 0 | 99.267 | en through to the int_rst output |
 | slack_fast_hold, ns | at least 0 | 0.133 | between registers of the sequencer |
 
 The routed block is 130 um square with 196 cells besides the fillers (28 flip-flops, 6 clock buffers and 39 buffers

@@ -113,8 +113,9 @@ transistor densities are counts of 128 bits, so their agreement moves in steps o
 
 The calibration logic is checked in Icarus around the loop model (9975 checks, none failed, and
 no unknown output after reset) and routed through the kit's OpenROAD flow with no violation. Its
-worst slacks with a 5 % derate are 298.9 ns setup and 0.381 ns hold at the slow Liberty corner,
-and 299.4 ns and 0.127 ns at the fast one.
+worst slacks with a 5 % derate are 98.5 ns setup and 0.397 ns hold at the slow Liberty corner,
+and 99.3 ns and 0.133 ns at the fast one, with en, cal and rst_n timed from the falling clock edge
+at which the host moves them.
 
 Not yet covered: the converter rows run on the schematics, not on the extracted core, and the
 phase generator and DAC are not drawn. doc/design_notes.md and the list in signoff/pending say

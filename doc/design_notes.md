@@ -185,6 +185,13 @@ runs of the model and the logic in Icarus in /tmp.
 - **cal held high through reset started a search.** The previous value of cal reset to low, so a
   level held through the release of rst_n looked like a rising edge. It now resets to high.
 
+- **The host's inputs were timed from the wrong edge.** The first constraints timed en and cal
+  from the rising clock edge, but the host moves them just after the falling edge, where the
+  falling-edge dout register takes en as its enable. They are now timed from the falling edge
+  with no delay at the least, which makes that a hold path. The worst setup path became en
+  through to the int_rst output (98.5 ns at the slow corner), and the hold slacks stayed 0.397 and
+  0.133 ns.
+
 ## Drawn core, repairs and simulator stops
 
 Unless a note names another run, the figures in this section come from `signoff sim` runs of
