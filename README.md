@@ -35,7 +35,7 @@ the converter runs stop with "timestep too small" at the looser tolerance that w
 affordable: the kit's PSP model diverges to NaN when a long step spans a delayed edge of the
 phase generator (doc/design_notes.md, "Cause of the simulator stops", and
 `layout_in_converter_rows` in signoff/pending). The figures below come from the `.ci/run` of
-commit 92d6ad7 on a clean clone with an empty HOME (37.6 min on 8 cores, 233 min of CPU; the run
+commit 01f510a on a clean clone with an empty HOME (37.9 min on 8 cores, 235 min of CPU; the run
 folders of `signoff run signoff/sabel.toml` and of the three analog configurations). sabel ended
 SIGNOFF OPEN, with range_low_capacitance_corner its only failing row, which signoff/pending
 lists.
@@ -108,8 +108,8 @@ and repairs the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corn
 with a hold margin of 0.1 ns, and a hook after its final report writes the worst endpoints of each
 corner alone (6_finish_corners.rpt). The `flow` command bench of signoff/sabel.toml runs the script
 and the reader, which also counts the detailed router's violations. The figures below come from
-`signoff sim signoff/sabel.toml flow` on the tree of this version's constraints, which took 57 s
-of wall time on this machine. The six runs of the flow made while building it took 62 to 82 s each, on about one core,
+the `.ci/run` of commit 01f510a on a clean clone (the same as `signoff sim signoff/sabel.toml
+flow` gave on that tree in 57 s of wall time). The six runs of the flow made while building it took 62 to 82 s each, on about one core,
 and gave the same figures.
 
 | Row | Limit | Figure | Worst path |

@@ -77,7 +77,7 @@ over the full +/- 0.5 pF at the fast corner its readings clip near the ends.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 92d6ad7 on a clean clone (37.6 min on 8
+Every figure below comes from the `.ci/run` of commit 01f510a on a clean clone (37.9 min on 8
 cores), from the run folders of `signoff run signoff/sabel.toml` and of the three drawn blocks'
 own configurations. "Schematic" means the blocks' xschem netlists with estimated wire loads,
 "extracted" the drawn block's layout extraction, and "model" the loop model fitted at that corner
@@ -173,5 +173,10 @@ The drawn front end, OTA and comparator:
 ![OTA layout](layout_sabel_ota.png)
 ![Comparator layout](layout_sabel_comp.png)
 
-The schematics of the five cells are doc/schematic_sabel_fe.png, schematic_sabel_ota.png,
-schematic_sabel_comp.png, schematic_sabel_caldac.png and schematic_sabel_phase.png.
+The schematics of the five cells:
+
+![Front end schematic](schematic_sabel_fe.png)
+![OTA schematic](schematic_sabel_ota.png)
+![Comparator schematic](schematic_sabel_comp.png)
+![Calibration DAC schematic](schematic_sabel_caldac.png)
+![Phase generator schematic](schematic_sabel_phase.png)

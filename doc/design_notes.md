@@ -471,8 +471,9 @@ about 7.9 s per simulated us; the fit adds about 0.3 s per simulated us of the 1
 
 The clean-clone `.ci/run` of 92d6ad7, with the model bench, the logic bench, the flow and the
 conversion as a command bench, took 37.6 min on 8 cores with an empty HOME, and 233 min of CPU,
-against 40.2 min for 8f4f7ec. On a 2-core machine that CPU alone is about 117 min, so CI's 120
-minutes would not hold there; the converter runs are still the cause, and `converter_speed` in
+against 40.2 min for 8f4f7ec; that of 01f510a (the flow's constraints changed) took 37.9 min and
+235 min of CPU, with the same figures. On a 2-core machine that CPU alone is about 117 min, so
+CI's 120 minutes would not hold there; the converter runs are still the cause, and `converter_speed` in
 signoff/pending stays open.
 
 ## CPU time of the last landed run
