@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model_bench
+from .model_reading import parameter
 from .waves import WaveformError, read_waves
 
 import matplotlib
@@ -19,11 +20,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 WIDTH_IN, HEIGHT_IN, DPI = 7.0, 4.2, 110
-
-
-def parameter(text, name):
-    start = text.index(f".{name}(") + len(name) + 2
-    return float(text[start:text.index(")", start)])
 
 
 def model_sweep(folder):
