@@ -52,6 +52,20 @@ foreach {cell device parameters} $generated {
     cellname rename [instance list celldef g_$cell] $cell
 }
 
+# MIM top plates end on TopMetal1 about 1.2 um inside the MIM edge
+# The kit's cells carry TopMetal1 to 0.2 um from the MIM edge, and Magic extracts about 0.41 fF
+# a CQ unit from that edge to the unit's own Metal5 margin, which made CQ read 1.3 % high. We
+# repaint TopMetal1 smaller on both cells, with the Vmim contact in the middle.
+proc top_plate {cell tm1_half} {
+    load $cell
+    box values -40 -40 40 40
+    erase m6
+    sq m6 0 0 $tm1_half
+    sq mimcc 0 0 [expr {max($tm1_half - 0.6, 0.63)}]
+}
+top_plate fe_cq 1.0
+top_plate fe_ci 13.2
+
 cellname create sabel_fe
 load sabel_fe
 
@@ -122,7 +136,7 @@ for {set i 0} {$i < 6} {incr i} {
             r m6 [expr {$x - 2.055}] $y [expr {$x + 2.055}] [expr {$y + $cq_half + 2.14}]
             r via5 [expr {$x - 1.0}] [expr {$y + $cq_half + 1.2}] [expr {$x + 1.0}] [expr {$y + $cq_half + 1.82}]
         } else {
-            sq via6 $x $y 1.93
+            sq via6 $x $y 0.95
         }
     }
 }
@@ -135,7 +149,7 @@ foreach side {-1 1} {
     place fe_ci ci_[expr {$side < 0 ? "l" : "r"}]_high $x [expr {$cy + $ci_dy}]
     r m5 [expr {$x - 15.01}] [expr {$cy - $ci_dy + 15.0}] [expr {$x + 15.01}] [expr {$cy + $ci_dy - 15.0}]
     foreach j {1 2 3 4} {
-        r via6 [expr {$x - 13.0}] [expr {[uy $j] - 1.93}] [expr {$x + 13.0}] [expr {[uy $j] + 1.93}]
+        r via6 [expr {$x - 12.0}] [expr {[uy $j] - 0.95}] [expr {$x + 12.0}] [expr {[uy $j] + 0.95}]
     }
 }
 
@@ -144,8 +158,12 @@ foreach side {-1 1} {
 r m5 [expr {$cx - $ci_dx + 14.4}] [expr {$ring_y2 + 0.65}] [expr {$cx + $ci_dx - 14.4}] [expr {$cy + $ci_dy + 15.01}]
 
 # sum: TopMetal2 strips over the active rows, tied to every CQ and CI top plate
+# The strips narrow to the TopMetal2 minimum over the CQ array, where their edges face qplate.
 foreach j {1 2 3 4} {
-    r m7 3.0 [expr {[uy $j] - 2.055}] 109.0 [expr {[uy $j] + 2.055}]
+    set y [uy $j]
+    r m7 3.0 [expr {$y - 2.055}] 35.5 [expr {$y + 2.055}]
+    r m7 35.5 [expr {$y - 1.0}] 76.5 [expr {$y + 1.0}]
+    r m7 76.5 [expr {$y - 2.055}] 109.0 [expr {$y + 2.055}]
 }
 foreach x {3.0 105.0} {
     r m7 $x [expr {[uy 1] - 2.055}] [expr {$x + 4.0}] [expr {[uy 4] + 2.055}]

@@ -297,6 +297,22 @@ end, OTA and comparator were schematics or extractions.
   against a limit of 3 us. A CQ 2 % high expects 13.8 ones in 128 where the replica expects 12.8,
   and the windows held 14 and 15, so the drawn front end must carry this fix before it goes into
   the converter rows.
+- **CQ still read 0.9 % high after the strap change.** On the extraction of 05a4cc4,
+  `cq_step_mv_per_v` was 100.79, 100.36 and 101.09 at typical, slow and fast, against 99.88,
+  99.55 and 100.09 on the schematic. The kit's cap_cmim cells carry TopMetal1 to 0.2 um inside
+  the MIM edge, and Magic puts 0.41 fF a unit between that edge and the unit's own Metal5
+  margin, so qplate met sum through 6.92 fF (1.4 % of CQ). The script now repaints TopMetal1 on
+  both MIM cells about 1.2 um inside the MIM edge (a 2 um square over one Vmim on a CQ unit, a
+  26.4 um square on a CI plate), ties each CQ unit to sum through one TopVia2, and narrows the sum
+  strips to 2 um over the CQ array. The extracted qplate to sum coupling fell to 2.37 fF and the
+  figure to 100.01, 99.66 and 100.23, within 0.14 % of the schematic at every corner (`signoff
+  sim signoff/sabel_fe.toml sabel_fe_layout --corner C` before and after, `--schematic` for the
+  schematic). CI was off by a similar fringe. `signoff extract` gave 17.11 fF from sum to ci_top,
+  0.34 % of the model's 5.00 pF at typical and 0.38 % at fast, and now gives 10.60 fF (0.21
+  and 0.24 %). Note that the ratio lands this close partly because the integrating side is high as
+  well. CQ alone is still 0.47 % above the model at typical and 0.53 % at fast, and sum couples
+  9.9 fF to out in the switch row, which the integrator sees as CI. Any MIM array drawn later,
+  such as the calibration DAC, should use the same pulled-in TopMetal1 so that it matches CQ.
 - **Extraction is slower to simulate.** The front end's 20 dummy MIM units each add a node, and
   the extractions add about 1.4 pF of coupling capacitance in some 1,000 capacitors.
 
