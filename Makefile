@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 export PYTHONPATH := python
 
-.PHONY: all netlists rtl layout lvs_netlists layout_png schematic_png plots sim reading model_params flow test pytest signoff clean crossings runs comp_offset
+.PHONY: all netlists rtl layout layout_png schematic_png plots sim reading model_params flow test pytest signoff clean crossings runs comp_offset
 
-all: netlists rtl layout lvs_netlists
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -21,16 +21,6 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 
 clean:
 	rm -rf build
-
-# LVS references of the drawn blocks: the schematic netlists less their estimated wire loads,
-# which the rows keep and a layout replaces with its extraction
-DRAWN := sabel_fe sabel_ota sabel_comp
-lvs_netlists: $(DRAWN:%=build/lvs/%.spice)
-
-build/lvs/%.spice: build/xschem/%.spice
-	@mkdir -p build/lvs
-	grep -v '^X[^ ]* .* cparasitic ' $< > $@
-	@! grep -q cparasitic $@
 
 # Drawn blocks: each Magic script places and wires its cell and writes build/layout/CELL.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

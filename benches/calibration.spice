@@ -9,7 +9,12 @@ Sabel calibration bench
 
 .control
 save v(clk) v(busy) v(vdda) v(xdut.out) i(vrcu) i(vrch) i(vrci)
-tran 1n 76u 0 50n
+tran 1n 76u 0 10n
+
+* time points and CPU time of the run, for the records of CPU time per simulated us
+let points_per_us = length(time)/76
+print points_per_us
+rusage trantime
 
 * corner values of CI, the unit and the half unit from their replicas
 let vsup = v(vdda)[0]

@@ -10,7 +10,12 @@ Sabel conversion bench
 save v(clk) v(dout) v(en) v(vdda) v(vddd) v(par_cdiff) v(par_ten)
 + i(vdda) i(vddd) i(vref) i(vrcq) i(vrci)
 + v(xdut.xfe.qplate) v(xdut.strobe) v(xdut.p2) v(xdut.out) v(xdut.samp)
-tran 1n 137u 0 50n
+tran 1n 137u 0 10n
+
+* time points and CPU time of the run, for the records of CPU time per simulated us
+let points_per_us = length(time)/137
+print points_per_us
+rusage trantime
 
 * corner values of CQ and CI from their replicas
 let vsup = v(vdda)[0]

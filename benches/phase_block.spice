@@ -1,5 +1,9 @@
 * sabel_phase block bench: phase order and margins, edges, first phase after en, en-low current
 
+* Newton without limiting in the kit's PSP diverges on the direct operating point at ss, so
+* we go straight to gmin stepping
+.options noopiter
+
 vsup vdda 0 {vdd}
 vlogic vddd 0 {vddd}
 
@@ -12,13 +16,11 @@ ren en_s en_i 200
 xclk clk clk_i vddd 0 sg13g2_inv_1
 xen en en_i vddd 0 sg13g2_inv_1
 
-xdut clk en p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n samp samp_n strobe vdda 0 sabel_phase
+xdut clk en p1 p1_n p2 p2_n p2d p2d_n samp samp_n strobe vdda 0 sabel_phase
 
 * gate loads beyond the line estimates inside the cell
 cp1 p1 0 100f
 cp1n p1_n 0 100f
-cp1d p1d 0 100f
-cp1dn p1d_n 0 100f
 cp2 p2 0 100f
 cp2n p2_n 0 100f
 cp2d p2d 0 140f
@@ -29,7 +31,7 @@ cstrobe strobe 0 30f
 
 .control
 set noaskquit
-save clk p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n samp samp_n strobe vdda vsup#branch
+save clk p1 p1_n p2 p2_n p2d p2d_n samp samp_n strobe vdda vsup#branch
 tran 0.2n 10.7u 0 2n
 
 * a run that stopped early prints no figure
@@ -61,8 +63,6 @@ meas tran a_p2d when v(p2d)=$&vh fall=1 from=$&tr0 to=$&tr1 > /dev/null
 meas tran a_p2dn when v(p2d_n)=$&vh rise=1 from=$&tr0 to=$&tr1 > /dev/null
 meas tran a_p1 when v(p1)=$&vh rise=1 from=$&tr0 to=$&tr1 > /dev/null
 meas tran a_p1n when v(p1_n)=$&vh fall=1 from=$&tr0 to=$&tr1 > /dev/null
-meas tran a_p1d when v(p1d)=$&vh rise=1 from=$&tr0 to=$&tr1 > /dev/null
-meas tran a_p1dn when v(p1d_n)=$&vh fall=1 from=$&tr0 to=$&tr1 > /dev/null
 meas tran a_clk when v(clk)=$&vh rise=1 from=$&tr0 to=$&tr1 > /dev/null
 
 * edge times after the falling clk edge at 4.6 us
@@ -70,8 +70,6 @@ let tf0 = 4.59u
 let tf1 = 5.0u
 meas tran b_p1 when v(p1)=$&vh fall=1 from=$&tf0 to=$&tf1 > /dev/null
 meas tran b_p1n when v(p1_n)=$&vh rise=1 from=$&tf0 to=$&tf1 > /dev/null
-meas tran b_p1d when v(p1d)=$&vh fall=1 from=$&tf0 to=$&tf1 > /dev/null
-meas tran b_p1dn when v(p1d_n)=$&vh rise=1 from=$&tf0 to=$&tf1 > /dev/null
 meas tran b_p2 when v(p2)=$&vh rise=1 from=$&tf0 to=$&tf1 > /dev/null
 meas tran b_p2n when v(p2_n)=$&vh fall=1 from=$&tf0 to=$&tf1 > /dev/null
 meas tran b_p2d when v(p2d)=$&vh rise=1 from=$&tf0 to=$&tf1 > /dev/null
@@ -86,29 +84,31 @@ let samp_to_strobe = 1e9*(a_str - max(a_samp, a_sampn))
 let strobe_to_p2 = 1e9*(min(a_p2, a_p2n) - a_str)
 let p2_to_p2d = 1e9*(min(a_p2d, a_p2dn) - max(a_p2, a_p2n))
 let nonoverlap_21 = 1e9*(min(a_p1, a_p1n) - max(a_p2, a_p2n))
-let p1_to_p1d = 1e9*(min(a_p1d, a_p1dn) - max(a_p1, a_p1n))
-let p1_to_p1d_fall = 1e9*(min(b_p1d, b_p1dn) - max(b_p1, b_p1n))
 let nonoverlap_12 = 1e9*(min(b_p2, b_p2n) - max(b_p1, b_p1n))
+let p1_to_p2d = 1e9*(min(b_p2d, b_p2dn) - max(b_p1, b_p1n))
 let p2_to_p2d_rise = 1e9*(min(b_p2d, b_p2dn) - max(b_p2, b_p2n))
 let p2_to_samp = 1e9*(min(b_samp, b_sampn) - max(b_p2, b_p2n))
 let samp_to_strobe_fall = 1e9*(b_str - max(b_samp, b_sampn))
-let settle_rise = 1e9*(max(a_p1d, a_p1dn) - a_clk)
+let settle_rise = 1e9*(max(a_p1, a_p1n) - a_clk)
 let settle_fall = 1e9*(b_str - b_clk)
 let nonoverlap = min(nonoverlap_21, nonoverlap_12)
+let switch_to_plate = min(p2_to_p2d, p1_to_p2d)
+let settle = max(settle_rise, settle_fall)
 
 echo "samp_to_strobe_ns = $&samp_to_strobe"
 echo "strobe_to_p2_ns = $&strobe_to_p2"
 echo "p2_to_p2d_fall_ns = $&p2_to_p2d"
 echo "p2_to_p1_ns = $&nonoverlap_21"
-echo "p1_to_p1d_rise_ns = $&p1_to_p1d"
-echo "p1_to_p1d_fall_ns = $&p1_to_p1d_fall"
 echo "p1_to_p2_ns = $&nonoverlap_12"
+echo "p1_to_p2d_rise_ns = $&p1_to_p2d"
 echo "p2_to_p2d_rise_ns = $&p2_to_p2d_rise"
 echo "p2_to_samp_ns = $&p2_to_samp"
 echo "samp_to_strobe_fall_ns = $&samp_to_strobe_fall"
 echo "nonoverlap_ns = $&nonoverlap"
+echo "switch_to_plate_ns = $&switch_to_plate"
 echo "settle_rise_ns = $&settle_rise"
 echo "settle_fall_ns = $&settle_fall"
+echo "settle_ns = $&settle"
 
 * supply power with the loads over two running cycles
 meas tran irun avg i(vsup) from=3.09u to=5.09u > /dev/null
@@ -118,7 +118,7 @@ echo "power_active_uw = $&power_active"
 * 10 to 90 % edges over the same cycle
 let edge_phase = 0
 let edge_comp = 0
-foreach line p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n samp samp_n strobe
+foreach line p1 p1_n p2 p2_n p2d p2d_n samp samp_n strobe
   meas tran r10 when v($line)=$&v10 rise=1 from=$&tr0 to=5.09u > /dev/null
   meas tran r90 when v($line)=$&v90 rise=1 from=$&tr0 to=5.09u > /dev/null
   meas tran f90 when v($line)=$&v90 fall=1 from=$&tr0 to=5.09u > /dev/null
@@ -169,13 +169,13 @@ echo "first_phase_errors = $&first_errors"
 let tl0 = 6.65u
 let tl1 = 8.65u
 let static_errors = 0
-foreach line p1 p1d p2 p2d samp_n strobe
+foreach line p1 p2 p2d samp_n strobe
   meas tran hi max v($line) from=$&tl0 to=$&tl1 > /dev/null
   if hi > v10
     let static_errors = static_errors + 1
   end
 end
-foreach line p1_n p1d_n p2_n p2d_n samp
+foreach line p1_n p2_n p2d_n samp
   meas tran lo min v($line) from=$&tl0 to=$&tl1 > /dev/null
   if lo < v90
     let static_errors = static_errors + 1

@@ -9,7 +9,12 @@ Sabel power-down bench
 
 .control
 save v(vdda) v(en) i(vdda) i(vref)
-tran 1n 36u 0 50n
+tran 1n 36u 0 10n
+
+* time points and CPU time of the run, for the records of CPU time per simulated us
+let points_per_us = length(time)/36
+print points_per_us
+rusage trantime
 meas tran i_a avg i(vdda) from=25u to=35u
 meas tran i_r avg i(vref) from=25u to=35u
 let idd_na = -(i_a + i_r)*1e9

@@ -19,7 +19,12 @@ vpar_ton2 par_ton2 0 {t_on2*1e6}
 .control
 save v(clk) v(dout) v(en) v(busy) v(vdda) v(par_cstep) v(par_ton2) i(vrcq)
 + v(xdut.xfe.qplate) v(xdut.strobe) v(xdut.p2) v(xdut.out) v(xdut.samp)
-tran 1n 231u 0 50n
+tran 1n 231u 0 10n
+
+* time points and CPU time of the run, for the records of CPU time per simulated us
+let points_per_us = length(time)/231
+print points_per_us
+rusage trantime
 
 * CQ at the corner from its replica; the conversion is judged from the second rising edge of en
 let vsup = v(vdda)[0]

@@ -4,7 +4,7 @@
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0
 
 * Clock phases
-xphase clk en p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n samp samp_n strobe vdda vssa sabel_phase
+xphase clk en p1 p1_n p2 p2_n p2d p2d_n samp samp_n strobe vdda vssa sabel_phase
 
 * Front end and DAC; the summing node is the sensor's common electrode
 xfe sense out exc_s exc_r p1 p1_n p2 p2_n p2d p2d_n bit cq_en int_rst vdda vssa sabel_fe
@@ -15,6 +15,13 @@ xota sense out vcom vcom_cmp ibias en vdda vssa sabel_ota
 
 * Comparator
 xcomp out vcom_cmp samp samp_n strobe bit vdda vssa sabel_comp
+
+* Estimated wires between the blocks; the drawn blocks bring their own extraction
+xwire_sense sense vssa cparasitic C=60f
+xwire_out out vssa cparasitic C=50f
+xwire_ibias ibias vssa cparasitic C=20f
+xwire_vcom_cmp vcom_cmp vssa cparasitic C=10f
+xwire_bit bit vssa cparasitic C=15f
 
 * Calibration logic
 xctrl clk en cal rst_n bit dout busy trim0 trim1 trim2 trim3 trim4 trim5 trim6

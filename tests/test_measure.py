@@ -205,12 +205,13 @@ def test_strobe_step_known_answer_sign_and_worst():
     kicks = [0.0] * 10
     kicks[2], kicks[7] = -0.002, 0.001
     time, strobe, p2, plate, out, samp = detail([0.0] * 10, kicks)
-    assert strobe_step_mv(time, strobe, out, 1.2, 0.0) == pytest.approx(2.0, abs=1e-6)
+    assert strobe_step_mv(time, strobe, p2, out, 1.2, 0.0) == pytest.approx(2.0, abs=1e-6)
     kicks[2], kicks[7] = 0.001, -0.002
     time, strobe, p2, plate, out, samp = detail([0.0] * 10, kicks)
-    assert strobe_step_mv(time, strobe, out, 1.2, 0.0) == pytest.approx(2.0, abs=1e-6)
-    # read on the falling strobe edge the step is not seen
-    assert strobe_step_mv(time, 1.2 - strobe, out, 1.2, 0.0) == pytest.approx(0.0, abs=1e-6)
+    assert strobe_step_mv(time, strobe, p2, out, 1.2, 0.0) == pytest.approx(2.0, abs=1e-6)
+    # read on the falling strobe edge, no p2 opening follows within the phase
+    with pytest.raises(WaveformError, match="not within the same phase"):
+        strobe_step_mv(time, 1.2 - strobe, p2, out, 1.2, 0.0)
 
 
 def test_settle_tail_known_answer_worst_in_both_orders_and_sign():
@@ -237,6 +238,6 @@ def test_detail_figures_reject_missing_strobe():
     with pytest.raises(WaveformError, match="no rising strobe"):
         plate_move_mv(time, flat, p2, plate, 1.2, 0.0)
     with pytest.raises(WaveformError, match="no rising strobe"):
-        strobe_step_mv(time, flat, out, 1.2, 0.0)
+        strobe_step_mv(time, flat, p2, out, 1.2, 0.0)
     with pytest.raises(WaveformError, match="no opening of the sampling switch"):
         settle_tail_mv(time, 1.2 + flat, out, 1.2, 0.0)

@@ -90,10 +90,6 @@ N -540 10 -140 10 {}
 C {lab_wire.sym} -420 10 0 0 {name=l20 lab=di_p}
 N -140 110 -140 150 {}
 N -140 150 0 150 {}
-N -420 170 -420 150 {}
-N -420 150 -460 150 {}
-C {lab_pin.sym} -460 150 0 0 {name=l21 lab=x_p}
-N -420 230 -420 280 {}
 N 140 -200 140 -230 {}
 N 140 -60 230 -60 {}
 C {lab_pin.sym} 230 -60 0 1 {name=l22 lab=vssa}
@@ -121,10 +117,6 @@ N 540 10 140 10 {}
 C {lab_wire.sym} 420 10 0 1 {name=l28 lab=di_m}
 N 140 110 140 150 {}
 N 140 150 0 150 {}
-N 420 170 420 150 {}
-N 420 150 460 150 {}
-C {lab_pin.sym} 460 150 0 1 {name=l29 lab=x_m}
-N 420 230 420 280 {}
 N -100 -200 -100 -140 {}
 N -100 -140 -100 -60 {}
 N -100 -140 140 -140 {}
@@ -138,7 +130,7 @@ C {lab_pin.sym} -40 210 0 0 {name=l31 lab=strobe}
 N 0 240 0 280 {}
 N -560 -280 560 -280 {}
 C {lab_pin.sym} -560 -280 0 0 {name=l32 lab=vdda}
-N -420 280 420 280 {}
+N -420 280 0 280 {}
 C {lab_pin.sym} -420 280 0 0 {name=l33 lab=vssa}
 T {weak pmos pair: little output
 load keeps low common-mode
@@ -161,8 +153,6 @@ T {matches MRDP} 455 -165 0 0 0.2 0.2 {}
 T {tail switch: pulls the
 common source down
 within the strobe edge} 90 185 0 0 0.2 0.2 {}
-T {wire estimate, matched} -540 240 0 0 0.2 0.2 {}
-T {wire estimate, matched} 435 240 0 0 0.2 0.2 {}
 T {Set-reset latch, holds the bit through reset} -640 330 0 0 0.25 0.25 {}
 T {Set needs x_p low and x_m back high, so the common-mode dip of a slow decision never sets both} -640 365 0 0 0.2 0.2 {}
 N -400 490 -400 460 {}
@@ -374,12 +364,9 @@ N 200 1930 320 1930 {}
 T {dummy load, balances
 q against qb} 280 1838 0 0 0.2 0.2 {}
 T {dummy load, as MON} 280 1978 0 0 0.2 0.2 {}
-N -200 1990 -200 2070 {}
 N -280 1930 -200 1930 {}
 N -200 1930 -120 1930 {}
 C {lab_pin.sym} -120 1930 0 1 {name=l66 lab=bit}
-T {estimate of the long
-bit line} -185 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1930 0 1 {name=l67 lab=q_dummy}
 N -400 1790 200 1790 {}
 C {lab_pin.sym} -400 1790 0 0 {name=l68 lab=vdda}
@@ -402,8 +389,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -340 -200 0 0 {name=MRXP l=0.13u w=1u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -200 0 1 {name=MRXM l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 -200 0 0 {name=MRDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 1 {name=MRDM l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -420 200 0 0 {name=CWXP model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 420 200 0 0 {name=CWXM model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 490 0 0 {name=MXPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 630 0 0 {name=MXPN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 490 0 0 {name=MXMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -428,4 +413,3 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -420 1860 0 0 {name=MOP l=0.13u w=2u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 2000 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 1860 0 0 {name=MDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 2000 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -200 1960 0 0 {name=CWBIT model=cparasitic C=15f spiceprefix=X}

@@ -40,10 +40,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 1350 0 0 {name=MXSP l=0.2u w=8u ng=2 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1490 0 0 {name=MXSN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1350 0 0 {name=MXRP l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1490 0 0 {name=MXRN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 900 -90 0 0 {name=CW1 model=cparasitic C=60f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1440 -620 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 700 -480 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1250 930 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
 T {Switched-capacitor front end: CI, CQ with its steering latch, excitation drivers} -60 -1200 0 0 0.4 0.4 {}
 N 780 -780 870 -780 {}
 C {lab_pin.sym} 870 -780 0 1 {name=l1 lab=vssa}
@@ -72,8 +68,6 @@ N 780 -680 1060 -680 {}
 N 1060 -680 1440 -680 {}
 N 1440 -680 1500 -680 {}
 C {lab_pin.sym} 1500 -680 0 1 {name=l12 lab=out}
-C {lab_pin.sym} 1440 -590 0 0 {name=l13 lab=vssa}
-N 1440 -650 1440 -680 {}
 N 780 -590 780 -560 {}
 N 780 -560 1060 -560 {}
 N 1060 -560 1060 -590 {}
@@ -85,8 +79,6 @@ N 780 -510 780 -460 {}
 N 550 -510 700 -510 {}
 N 700 -510 780 -510 {}
 C {lab_wire.sym} 640 -510 0 0 {name=l14 lab=ci_top}
-C {lab_pin.sym} 700 -450 0 0 {name=l15 lab=vssa}
-N 700 -510 700 -510 {}
 N 780 -370 780 -120 {}
 N 1060 -370 1060 -120 {}
 N 780 -810 780 -860 {}
@@ -238,9 +230,6 @@ N 1250 435 1250 325 {}
 N 1250 325 1250 215 {}
 N 1250 215 1250 105 {}
 C {lab_wire.sym} 800 900 0 0 {name=l21 lab=qplate}
-C {lab_pin.sym} 900 -60 0 0 {name=l22 lab=vssa}
-N 900 -120 900 -120 {}
-C {lab_pin.sym} 1250 960 0 0 {name=l23 lab=vssa}
 C {lab_pin.sym} 60 1020 0 0 {name=l24 lab=p1}
 C {lab_pin.sym} 60 1060 0 0 {name=l25 lab=bit}
 N 240 1020 320 1020 {}
@@ -300,8 +289,6 @@ T {Integrator reset} 800 -330 0 0 0.25 0.25 {}
 T {small: a whole cycle to empty 5 pF,
 and it opens once a search step} 800 -298 0 0 0.2 0.2 {}
 T {reset complement, minimum size} 1200 -245 0 0 0.2 0.2 {}
-T {estimated wire load: sum runs across
-the CQ, CI and DAC arrays} 1000 -100 0 0 0.2 0.2 {}
 T {CQ, 16 units of 31.25 fF (4.51 um square), kept as separate plates for the common-centroid array} 20 -85 0 0 0.25 0.25 {}
 T {CQ steering: bit taken in phase 1 only, plate CR-like for a 1, CS-like for a 0, still when cq_en is low} 20 935 0 0 0.25 0.25 {}
 T {transparent while p1 is high, so CQ never moves while p2 is closed} 20 1120 0 0 0.2 0.2 {}

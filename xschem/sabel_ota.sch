@@ -14,7 +14,6 @@ T {x has no pull-up: one would put the whole supply across MFC1 and MFS1,
 which leak about 85 nA at the fast corner. With cp at vdda, MPC1 and MPC2 cut the mirror.} 2760 740 0 0 0.15 0.15 {}
 T {Gain booster of MFC2: holds f2 at f1} 4400 -100 0 0 0.25 0.25 {}
 T {vcom divider, 0.44 of vdda, and the comparator's tap} 5300 -100 0 0 0.25 0.25 {}
-T {Estimated wire loads} 460 800 0 0 0.25 0.25 {}
 T {minimum size, drives switch gates only} 280 80 0 0 0.15 0.15 {}
 T {shortest nmos leaks least at the fast corner} 280 580 0 0 0.15 0.15 {}
 T {nmos unit, 1 uA at 0.5 uA/sq; long for matching} 1040 580 0 0 0.15 0.15 {}
@@ -65,12 +64,6 @@ T {200 kOhm: keeps comparator
 kickback off vcom} 6220 430 0 0 0.15 0.15 {}
 T {0.5 pF, 100 ns with RCMP;
 more would slow vcom's wake-up} 6360 600 0 0 0.15 0.15 {}
-T {out to the front end and comparator} 690 880 0 0 0.15 0.15 {}
-T {ibias across the cell} 1050 880 0 0 0.15 0.15 {}
-T {bp to the tail} 1410 880 0 0 0.15 0.15 {}
-T {vcom to MIN1} 1770 880 0 0 0.15 0.15 {}
-T {fold nodes, matched} 2130 880 0 0 0.15 0.15 {}
-T {matches CWF1} 2490 880 0 0 0.15 0.15 {}
 N 4800 0 5400 0 {}
 N 5400 700 6250 700 {}
 N 200 0 200 100 {}
@@ -177,13 +170,6 @@ N 6100 490 6100 560 {}
 N 6250 560 6400 560 {}
 N 6250 560 6250 590 {}
 N 6250 650 6250 700 {}
-N 600 930 600 960 {}
-N 960 930 960 960 {}
-N 1320 930 1320 960 {}
-N 1680 930 1680 960 {}
-N 2040 930 2040 960 {}
-N 2400 930 2400 960 {}
-N 2040 960 2400 960 {}
 N 0 0 200 0 {}
 N 0 700 200 700 {}
 N 140 100 140 350 {}
@@ -228,11 +214,6 @@ N 5400 250 5400 400 {}
 N 5140 700 5300 700 {}
 N 5400 400 6100 400 {}
 N 6100 560 6250 560 {}
-N 520 960 600 960 {}
-N 600 960 960 960 {}
-N 960 960 1320 960 {}
-N 1320 960 1680 960 {}
-N 1680 960 2040 960 {}
 N 540 400 920 400 {}
 C {ipin.sym} 3890 220 2 0 {name=p1 lab=sum}
 C {opin.sym} 4350 340 0 0 {name=p2 lab=out}
@@ -280,12 +261,6 @@ C {sg13g2_pr/rppd.sym} 5400 460 0 0 {name=RBOT w=0.5u l=52u model=rppd body=vssa
 C {sg13g2_pr/cap_cmim.sym} 5300 460 0 0 {name=CVCOM model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 6100 460 0 0 {name=RCMP w=0.5u l=97u model=rppd body=vssa spiceprefix=X b=3 m=1}
 C {sg13g2_pr/cap_cmim.sym} 6250 620 0 0 {name=CCMP model=cap_cmim w=18.4u l=18.4u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=CWOUT model=cparasitic C=30f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 960 900 0 0 {name=CWBIAS model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1320 900 0 0 {name=CWBP model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1680 900 0 0 {name=CWCOM model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2040 900 0 0 {name=CWF1 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2400 900 0 0 {name=CWF2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 280 350 0 1 {name=l1 lab=en_n}
 C {lab_pin.sym} 500 600 0 0 {name=l2 lab=en_n}
 C {lab_wire.sym} 980 540 0 0 {name=l3 sig_type=std_logic lab=ref}
@@ -333,10 +308,3 @@ C {lab_pin.sym} 4380 600 0 0 {name=l44 lab=en_n}
 C {lab_pin.sym} 5180 600 0 1 {name=l45 lab=en_n}
 C {lab_pin.sym} 5360 100 0 0 {name=l46 lab=en_n}
 C {lab_wire.sym} 5400 160 0 0 {name=l47 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} 600 870 0 0 {name=l48 lab=out}
-C {lab_pin.sym} 960 870 0 0 {name=l49 lab=ibias}
-C {lab_pin.sym} 1320 870 0 0 {name=l50 lab=bp}
-C {lab_pin.sym} 1680 870 0 0 {name=l51 lab=vcom}
-C {lab_pin.sym} 2040 870 0 0 {name=l52 lab=f1}
-C {lab_pin.sym} 2400 870 0 0 {name=l53 lab=f2}
-C {lab_pin.sym} 520 960 0 0 {name=l54 lab=vssa}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 320 -100 320 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 280 -100 280 -100 -20 {}
 T {@symname} -90 -45 0 0 0.3 0.3 {}
 T {@name} 105 -45 0 0 0.25 0.25 {}
 L 4 -120 0 -100 0 {}
@@ -23,35 +23,29 @@ L 4 -120 60 -100 60 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=p1_n dir=out}
 T {p1_n} -95 54 0 0 0.15 0.15 {}
 L 4 -120 80 -100 80 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=p1d dir=out}
-T {p1d} -95 74 0 0 0.15 0.15 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=p2 dir=out}
+T {p2} -95 74 0 0 0.15 0.15 {}
 L 4 -120 100 -100 100 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=p1d_n dir=out}
-T {p1d_n} -95 94 0 0 0.15 0.15 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=p2_n dir=out}
+T {p2_n} -95 94 0 0 0.15 0.15 {}
 L 4 -120 120 -100 120 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=p2 dir=out}
-T {p2} -95 114 0 0 0.15 0.15 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=p2d dir=out}
+T {p2d} -95 114 0 0 0.15 0.15 {}
 L 4 -120 140 -100 140 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=p2_n dir=out}
-T {p2_n} -95 134 0 0 0.15 0.15 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=p2d_n dir=out}
+T {p2d_n} -95 134 0 0 0.15 0.15 {}
 L 4 -120 160 -100 160 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=p2d dir=out}
-T {p2d} -95 154 0 0 0.15 0.15 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=samp dir=out}
+T {samp} -95 154 0 0 0.15 0.15 {}
 L 4 -120 180 -100 180 {}
-B 5 -122.5 177.5 -117.5 182.5 {name=p2d_n dir=out}
-T {p2d_n} -95 174 0 0 0.15 0.15 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=samp_n dir=out}
+T {samp_n} -95 174 0 0 0.15 0.15 {}
 L 4 -120 200 -100 200 {}
-B 5 -122.5 197.5 -117.5 202.5 {name=samp dir=out}
-T {samp} -95 194 0 0 0.15 0.15 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=strobe dir=out}
+T {strobe} -95 194 0 0 0.15 0.15 {}
 L 4 -120 220 -100 220 {}
-B 5 -122.5 217.5 -117.5 222.5 {name=samp_n dir=out}
-T {samp_n} -95 214 0 0 0.15 0.15 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=vdda dir=inout}
+T {vdda} -95 214 0 0 0.15 0.15 {}
 L 4 -120 240 -100 240 {}
-B 5 -122.5 237.5 -117.5 242.5 {name=strobe dir=out}
-T {strobe} -95 234 0 0 0.15 0.15 {}
-L 4 -120 260 -100 260 {}
-B 5 -122.5 257.5 -117.5 262.5 {name=vdda dir=inout}
-T {vdda} -95 254 0 0 0.15 0.15 {}
-L 4 -120 280 -100 280 {}
-B 5 -122.5 277.5 -117.5 282.5 {name=vssa dir=inout}
-T {vssa} -95 274 0 0 0.15 0.15 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=vssa dir=inout}
+T {vssa} -95 234 0 0 0.15 0.15 {}

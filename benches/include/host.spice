@@ -1,5 +1,9 @@
 * Host, supplies, reference current and sensor pair around sabel_cdc
 
+* Converter runs at reltol 1e-3 with a 10 ns maximum step in each deck. noopiter goes straight
+* to gmin stepping, because the direct Newton solve of the kit's PSP model diverges at ss.
+.options reltol=1e-3 noopiter
+
 * Newton's voltage floor at 10 uV, against 0.2 mV of integrator output for 1 fF; with 1 uV the fast
 * conversion from +0.25 pF stopped with "timestep too small" at the rising clock edge at 14.5 us
 .options vntol=1e-5
@@ -13,7 +17,11 @@ vhost host 0 {vddd}
 * Host drivers: 200 ohm sources with 2 ns edges into kit inverters.
 * clk falls on whole microseconds and rises half way; en, cal and rst_n move on falling edges.
 * en rises at t_en, falls at t_off and rises again at t_on2.
-vclk clk_src 0 pulse(0 {vddd} 0 2n 2n 498n 1u)
+* The clock's ramps are broken into 0.25 ns segments. Each corner is a breakpoint, so no time
+* step spans the host inverter's switching: a 0.8 ns step there diverged in the kit's PSP model
+* at the fast corner.
+vclk clk_src 0 pwl(0n {vddd*0} 0.25n {vddd*0.125} 0.5n {vddd*0.25} 0.75n {vddd*0.375} 1n {vddd*0.5} 1.25n {vddd*0.625} 1.5n {vddd*0.75} 1.75n {vddd*0.875} 2n {vddd*1}
++ 500n {vddd*1} 500.25n {vddd*0.875} 500.5n {vddd*0.75} 500.75n {vddd*0.625} 501n {vddd*0.5} 501.25n {vddd*0.375} 501.5n {vddd*0.25} 501.75n {vddd*0.125} 502n {vddd*0} 1u 0) r=0
 rclk clk_src clk_in 200
 xclk clk clk_in host 0 sg13g2_inv_1
 ven en_src 0 pwl(0 {vddd} {t_en} {vddd} {t_en+2n} 0 {t_off} 0 {t_off+2n} {vddd} {t_on2} {vddd}

@@ -167,18 +167,29 @@ def plate_move_mv(time, strobe, p2, plate, vdda, start):
     return float(np.max(np.abs(moves))) * 1e3
 
 
-def strobe_step_mv(time, strobe, out, vdda, start, before=1e-9, after=4e-9):
+def strobe_step_mv(time, strobe, p2, out, vdda, start, before=1e-9, ahead=1e-9):
     """Largest step of the integrator output across a strobe, in mV.
 
-    out is read `before` the strobe's rising edge and `after` it, which is still ahead of
-    p2 opening, so the step is the comparator's kickback through its sampling switch.
+    out is read `before` the strobe's rising edge and `ahead` of the opening of p2 that
+    follows it, so the step is the comparator's kickback through its sampling switch while
+    the integrator still holds CI.
     """
     time = np.asarray(time, dtype=float)
     strobes = _strobe_edges(time, strobe, vdda, start)
-    strobes = strobes[strobes + after <= time[-1]]
-    if len(strobes) == 0:
-        raise WaveformError("the record ends before a strobe's step can be read")
-    steps = np.interp(strobes + after, time, out) - np.interp(strobes - before, time, out)
+    opens = falling_edges(time, p2, vdda / 2, 0.1 * vdda, start)
+    steps = []
+    for moment in strobes:
+        later = opens[opens > moment]
+        if len(later) == 0:
+            continue
+        if later[0] - moment > 0.25e-6:
+            raise WaveformError(
+                f"p2 opens {(later[0] - moment) * 1e9:.1f} ns after the strobe at "
+                f"{moment * 1e6:.4f} us, not within the same phase")
+        read = max(later[0] - ahead, moment)
+        steps.append(np.interp(read, time, out) - np.interp(moment - before, time, out))
+    if not steps:
+        raise WaveformError("no strobe is followed by p2 opening in the record")
     return float(np.max(np.abs(steps))) * 1e3
 
 

@@ -71,8 +71,8 @@ def figures(mode, folder):
             detail["time"], detail["v(xdut.strobe)"], detail["v(xdut.p2)"],
             detail["v(xdut.xfe.qplate)"], values["vdda_v"], start)
         yield "strobe_step_mv", strobe_step_mv(
-            detail["time"], detail["v(xdut.strobe)"], detail["v(xdut.out)"],
-            values["vdda_v"], start)
+            detail["time"], detail["v(xdut.strobe)"], detail["v(xdut.p2)"],
+            detail["v(xdut.out)"], values["vdda_v"], start)
         yield "settle_tail_mv", settle_tail_mv(
             detail["time"], detail["v(xdut.samp)"], detail["v(xdut.out)"],
             values["vdda_v"], start)
