@@ -315,6 +315,40 @@ end, OTA and comparator were schematics or extractions.
   such as the calibration DAC, should use the same pulled-in TopMetal1 so that it matches CQ.
 - **Extraction is slower to simulate.** The front end's 20 dummy MIM units each add a node, and
   the extractions add about 1.4 pF of coupling capacitance in some 1,000 capacitors.
+- **The OTA keeps its narrow mirror fingers.** Magic extracts every gate finger as its own
+  instance, so the drawn OTA simulates as 125 MOS instances for 32 schematic devices, and fewer,
+  wider fingers would make every converter run cheaper. The kit's PSP model rules this out in
+  the two bias mirrors. At the OTA's bias the current per micron of an sg13_lv_nmos with l=2u
+  grows with the finger width (0.50, 0.59, 0.80 and 1.03 uA/um at 2, 4, 10 and 20 um), and
+  that of an sg13_lv_pmos with l=1u falls slowly to about 12 um and collapses beyond 15 um
+  (0.253, 0.243, 0.218 and 0.013 uA/um at 4, 8.5, 17 and 34 um). These come from an ngspice
+  operating point of single devices on the mos_tt models at 27 C (vgs 0.29 V and vds 0.1 V
+  for the nmos, vsg 0.40 V and vsd 0.27 V for the pmos). Each fold branch carries only the
+  3.3 uA between its 20.5 uA sink (XMFS1/XMFS2 against XMREF) and half of the 34.3 uA tail
+  (XMTAIL against XMPBD). An error in either mirror ratio therefore reaches the branch five to
+  six times larger, and the branch current sets the saturation margin of XMPM1/XMPM2. The
+  table below gives the extracted figures of trial drawings on 81b4256 (`signoff extract` for
+  the count, `signoff run signoff/sabel_ota.toml --only spec` for the gain, and an operating
+  point of the extraction in the ota_gain bench at typical for the branch and the margin). The devices
+  without a ratio move their neighbours too. The input pair in fingers of 10 um with
+  XMPC1/XMPC2 as ABBA in fingers of 6 um (115 instances) keeps every row of `signoff sim
+  signoff/sabel.toml ota_gain ota_stability --corner typical,slow,fast` within 0.15 dB and 0.15
+  degrees, but takes the tail's saturation margin at fast from 5.22 to 3.69 mV. XMFC1/XMFC2 in
+  fingers of 15 um raise the gain by 1.5 dB and the branch by 7 %. The rows therefore stay as
+  drawn. The count could instead fall without a new drawing if the parallel fingers of each
+  device were merged into one instance in the simulated netlist (32 instances), or with a bias
+  in which each mirror's reference has the finger width of its copies.
+
+| Drawing (extracted) | MOS instances | ota_gain typical / slow / fast, dB | Fold branch, uA | XMPM1 margin, mV |
+|---|---|---|---|---|
+| as landed | 125 | 72.84 / 71.07 / 73.25 | 3.27 | 25.6 |
+| XMTAIL in 16 fingers of 8.5 um | 107 | 71.47 / 70.05 / 71.47 | 3.73 | 14.5 |
+| XMTAIL in 8 fingers of 17 um | 99 | 68.11 / 67.06 / 67.91 | 4.93 | -11.5 |
+| XMFS1/XMFS2 in fingers of 4 um | 105 | 65.79 / 62.73 / 67.81 | 5.66 | -26.2 |
+| XMFS1/XMFS2 in fingers of 10 um | 93 | 53.35 / 50.73 / 56.04 | 10.11 | -112.7 |
+| all rows wider, XMTAIL at 17 um and XMFS1/XMFS2 at 10 um | 55 | 49.43 / 46.84 / 51.79 | 12.39 | -167.3 |
+
+The last drawing also fails the operating-point check of ota_stability at every corner.
 
 ### Comparator offset over mismatch
 
