@@ -5,6 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+JOBS ?= 4
 export PYTHONPATH := python
 
 .PHONY: all netlists rtl layout layout_png schematic_png plots sim reading model_params flow test pytest signoff clean crossings runs comp_offset
@@ -97,10 +98,21 @@ crossings: all
 	signoff sim crossings/sabel_crossings.toml ota_gain ota_stability comp_block phase_block \
 	  fe_block caldac_block --corner $(CROSSINGS) -j 4 --out build/crossings
 
+# Whole-converter runs on the extracted core: every conversion, the typical calibration with two
+# mismatch samples, and the calibration at the slow and fast corners (16 runs), then the kept
+# trim and a small offset at slow. Each prints its time points per simulated microsecond, and
+# python3 -m sabel.run_table lists them with their CPU time.
 runs: all
+	signoff sim signoff/sabel.toml conversion --corner typical,slow,fast -j $(JOBS) \
+	  --out build/runs/conversion
+	signoff sim signoff/sabel.toml calibration --corner typical --samples 2 -j $(JOBS) \
+	  --out build/runs/calibration_typical
+	signoff sim signoff/sabel.toml calibration --corner slow,fast --samples 0 -j $(JOBS) \
+	  --out build/runs/calibration_corners
 	signoff sim signoff/sabel.toml wake_kept_trim --corner typical --out build/runs/wake_kept_trim
 	signoff sim signoff/sabel.toml calibration --corner slow --at offset=0.05p --samples 0 \
 	  --out build/runs/small_offset_slow
+	$(PYTHON) -m sabel.run_table build/runs
 
 comp_offset: all
 	signoff sim signoff/sabel.toml comp_block --corner typical --samples 30 -j 4 \

@@ -3,16 +3,16 @@ Sabel calibration bench
 * the check step that follows the search, with the kept code and no half unit
 
 .param offset=1.5p cdiff=0
-.param t_en=5u t_off=1 t_cal=5u t_on2=2
+.param t_en=2u t_off=1 t_cal=2u t_on2=2
 .include $ROOT/spice/sabel_cdc.spice
 .include $ROOT/benches/include/host.spice
 
 .control
 save v(clk) v(busy) v(vdda) v(xdut.out) i(vrcu) i(vrch) i(vrci)
-tran 1n 76u 0 10n
+tran 1n 70u 0 10n
 
 * time points and CPU time of the run, for the records of CPU time per simulated us
-let points_per_us = length(time)/76
+let points_per_us = length(time)/70
 print points_per_us
 rusage trantime
 

@@ -1,8 +1,8 @@
 Sabel conversion bench
-* 132 cycles from en at 5 us; the density of the 128 bits after 3 us is judged by sabel.post
+* 132 cycles from en at 2 us; the density of the 128 bits after 3 us is judged by sabel.post
 
 .param cdiff=0.25p offset=0
-.param t_en=5u t_off=1 t_cal=1 t_on2=2
+.param t_en=2u t_off=1 t_cal=1 t_on2=2
 .include $ROOT/spice/sabel_cdc.spice
 .include $ROOT/benches/include/host.spice
 
@@ -10,10 +10,10 @@ Sabel conversion bench
 save v(clk) v(dout) v(en) v(vdda) v(vddd) v(par_cdiff) v(par_ten)
 + i(vdda) i(vddd) i(vref) i(vrcq) i(vrci)
 + v(xdut.xfe.qplate) v(xdut.strobe) v(xdut.p2) v(xdut.out) v(xdut.samp)
-tran 1n 137u 0 10n
+tran 1n 134u 0 10n
 
 * time points and CPU time of the run, for the records of CPU time per simulated us
-let points_per_us = length(time)/137
+let points_per_us = length(time)/134
 print points_per_us
 rusage trantime
 
@@ -30,9 +30,11 @@ let t_en_us = v(par_ten)[0]
 print vdda_v cdiff_pf t_en_us cq_pf ci_pf
 
 * active power over the 128 judged cycles
-meas tran i_a avg i(vdda) from=8u to=136u
-meas tran i_d avg i(vddd) from=8u to=136u
-meas tran i_r avg i(vref) from=8u to=136u
+let judged_from = (t_en_us + 3)*1e-6
+let judged_to = (t_en_us + 131)*1e-6
+meas tran i_a avg i(vdda) from=$&judged_from to=$&judged_to
+meas tran i_d avg i(vddd) from=$&judged_from to=$&judged_to
+meas tran i_r avg i(vref) from=$&judged_from to=$&judged_to
 let power_uw = -(vsup*i_a + vlogic*i_d + vsup*i_r)*1e6
 print power_uw
 

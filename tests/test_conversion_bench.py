@@ -1,9 +1,9 @@
-"""The conversion bench's deck composition and the agreement of model and transistors."""
+"""The converter decks' composition and fallback rerun, and the agreement of model and transistors."""
 
 import numpy as np
 import pytest
 
-from sabel import conversion_bench
+from sabel import conversion_bench, converter_run
 from sabel.measure import WINDOW, agreement_pct, conversion_window
 from sabel.waves import WaveformError
 
@@ -37,8 +37,8 @@ def test_compose_inlines_the_top_level_and_repeats_the_corner(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 0\n.param vdd=1.08\n.param cdiff=-0.4p\n")
     (tmp_path / "build").mkdir()
-    text = conversion_bench.compose(conversion_bench.DECK.read_text(), header,
-                                    tmp_path / "cells.spice", tmp_path)
+    text = converter_run.compose(conversion_bench.DECK.read_text(), header,
+                                 tmp_path / "cells.spice", tmp_path)
     lines = text.splitlines()
     assert "$ROOT" not in text
     assert ".subckt sabel_cdc" in text and "sabel_ctrl_vvp" in text
@@ -51,6 +51,25 @@ def test_compose_inlines_the_top_level_and_repeats_the_corner(tmp_path):
 def test_compose_fails_without_end(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
-    with pytest.raises(conversion_bench.BenchError):
-        conversion_bench.compose("title\nr1 a 0 1k\n", header, tmp_path / "cells.spice",
-                                 tmp_path)
+    with pytest.raises(converter_run.BenchError):
+        converter_run.compose("title\nr1 a 0 1k\n", header, tmp_path / "cells.spice",
+                              tmp_path)
+
+
+def test_rerun_step_replaces_only_the_maximum_step():
+    deck = "title\n.control\ntran 1n 76u 0 10n\nmeas tran x avg v(a) from=1u to=2u\n.endc\n.end\n"
+    rerun = converter_run.with_step(deck, "2n")
+    assert "tran 1n 76u 0 2n\n" in rerun
+    assert rerun.replace("0 2n\n", "0 10n\n") == deck
+    with pytest.raises(converter_run.BenchError):
+        converter_run.with_step(deck.replace("tran 1n 76u 0 10n\n", ""), "2n")
+    with pytest.raises(converter_run.BenchError):
+        converter_run.with_step(deck + "tran 1n 5u 0 10n\n", "2n")
+
+
+def test_stop_time_read_from_the_log():
+    log = ("Note: Dynamic gmin stepping completed\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 5.20006e-05, timestep = 1.25e-20: "
+           "cause unrecorded.\n")
+    assert converter_run.stop_time(log) == pytest.approx(52.0006e-6)
+    assert converter_run.stop_time("No. of Data Rows : 72052\n") is None

@@ -1,8 +1,9 @@
 * Host, supplies, reference current and sensor pair around sabel_cdc
 
 * Converter runs at reltol 1e-3 with a 10 ns maximum step in each deck. noopiter goes straight
-* to gmin stepping, because the direct Newton solve of the kit's PSP model diverges at ss.
-.options reltol=1e-3 noopiter
+* to gmin stepping, because the direct Newton solve of the kit's PSP model diverges at ss. KLU
+* took 5 % off the time of the typical conversion and moved the integrator by 0.013 mV.
+.options reltol=1e-3 noopiter klu
 
 * Newton's voltage floor at 10 uV, against 0.2 mV of integrator output for 1 fF; with 1 uV the fast
 * conversion from +0.25 pF stopped with "timestep too small" at the rising clock edge at 14.5 us

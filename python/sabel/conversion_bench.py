@@ -1,83 +1,24 @@
 """Whole-converter conversion with the loop model beside it: python3 -m sabel.conversion_bench.
 
 The transistor run is benches/conversion.spice, composed with the corner's header and the cells
-as signoff composes a deck, and judged by sabel.post. The loop model is then fitted at the same
-corner, run at the same input and seed, and its ones density over the same 128 cycles is
-compared with the transistors' as agreement_pct.
+as signoff composes a deck (sabel.converter_run), and judged by sabel.post. The loop model is
+then fitted at the same corner, run at the same input and seed, and its ones density over the
+same 128 cycles is compared with the transistors' as agreement_pct.
 """
 
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from . import fit, model_bench, post
+from . import converter_run, fit, model_bench, post
+from .converter_run import BenchError
 from .measure import SETTLE_US, WINDOW, agreement_pct, conversion_window
 from .waves import WaveformError, read_waves, sample_bits
 
-ROOT = fit.ROOT
-DECK = ROOT / "benches" / "conversion.spice"
-LOGIC = ROOT / "build" / "rtl" / "sabel_ctrl.vvp"
-INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.I)
-PARAM = re.compile(r"^\s*\.param\s", re.I)
+DECK = fit.ROOT / "benches" / "conversion.spice"
 # the model's first bit comes at the first falling edge after en rises, the transistors' first
 # judged bit at the one SETTLE_US later
 MODEL_FIRST_BIT = round(SETTLE_US) - 1
 MODEL_CYCLES = MODEL_FIRST_BIT + WINDOW + 4
-
-
-class BenchError(Exception):
-    """A run or an input that the figures can't be taken from."""
-
-
-def inline(text, folder, depth=0):
-    """Deck text with every `.include $ROOT/...` replaced by that file's text, and the logic's
-    compiled model copied into folder, as signoff does for a deck."""
-    if depth > 4:
-        raise BenchError("includes nested too deep")
-    lines = []
-    for line in text.splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            path = ROOT / match.group(1)
-            if not path.is_file():
-                raise BenchError(f"{path} not found")
-            lines.append(inline(path.read_text(), folder, depth + 1))
-            continue
-        if "$ROOT/build/rtl/sabel_ctrl.vvp" in line:
-            if not LOGIC.is_file():
-                raise BenchError(f"{LOGIC} not found: run make rtl")
-            shutil.copy(LOGIC, Path(folder) / "sabel_ctrl.vvp")
-            line = line.replace("$ROOT/build/rtl/sabel_ctrl.vvp", "./sabel_ctrl.vvp")
-        if "$ROOT" in line:
-            raise BenchError(f"unresolved $ROOT in {line.strip()!r}")
-        lines.append(line)
-    return "\n".join(lines)
-
-
-def compose(deck_text, header, netlist, folder):
-    """The deck around the header and the cells, with the header's parameters repeated after
-    the deck's own, so that the corner's vdd and the row's cdiff win."""
-    params = [line for line in Path(header).read_text().splitlines() if PARAM.match(line)]
-    lines = inline(deck_text, folder).splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise BenchError("the deck does not end with .end")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:-1]
-                     + params + [".end"]) + "\n"
-
-
-def transistor_run(folder, header, netlist):
-    """Runs the deck in folder and returns its log text."""
-    deck = Path(folder) / "run.sp"
-    deck.write_text(compose(DECK.read_text(), header, netlist, folder))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    Path(folder, "run.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} (see {folder}/run.log)")
-    return log
 
 
 def transistor_window(folder):
@@ -113,7 +54,7 @@ def log_figures(log):
 def main():
     try:
         folder, header, netlist = fit.environment()
-        log = transistor_run(folder, header, netlist)
+        log = converter_run.run(DECK, folder, header, netlist)
         for name, value in log_figures(log):
             print(f"{name} = {value:.6g}", flush=True)
         for name, value in post.figures("conversion", folder):
