@@ -13,25 +13,27 @@ vp2dn p2dn_s 0 pulse({vdd} 0 0.5u 1n 1n 399n 1u)
 rp2d p2d_s p2d 200
 rp2dn p2dn_s p2d_n 200
 
-* one-hot code, each line high from 0.1 us + k us to 1.1 us + k us for k = 0 to 7
-vc0 c0_s 0 pwl(0 0 0.1u 0 0.102u {vdd} 1.1u {vdd} 1.102u 0)
-vc1 c1_s 0 pwl(0 0 1.1u 0 1.102u {vdd} 2.1u {vdd} 2.102u 0)
-vc2 c2_s 0 pwl(0 0 2.1u 0 2.102u {vdd} 3.1u {vdd} 3.102u 0)
-vc3 c3_s 0 pwl(0 0 3.1u 0 3.102u {vdd} 4.1u {vdd} 4.102u 0)
-vc4 c4_s 0 pwl(0 0 4.1u 0 4.102u {vdd} 5.1u {vdd} 5.102u 0)
-vc5 c5_s 0 pwl(0 0 5.1u 0 5.102u {vdd} 6.1u {vdd} 6.102u 0)
-vc6 c6_s 0 pwl(0 0 6.1u 0 6.102u {vdd} 7.1u {vdd} 7.102u 0)
-vch ch_s 0 pwl(0 0 7.1u 0 7.102u {vdd} 8.1u {vdd} 8.102u 0)
-rc0 c0_s code0 200
-rc1 c1_s code1 200
-rc2 c2_s code2 200
-rc3 c3_s code3 200
-rc4 c4_s code4 200
-rc5 c5_s code5 200
-rc6 c6_s code6 200
-rch ch_s half 200
+* one-hot code on active-low lines, each line low from 0.1 us + k us to 1.1 us + k us for
+* k = 0 to 7
+vc0 c0_s 0 pwl(0 {vdd} 0.1u {vdd} 0.102u 0 1.1u 0 1.102u {vdd})
+vc1 c1_s 0 pwl(0 {vdd} 1.1u {vdd} 1.102u 0 2.1u 0 2.102u {vdd})
+vc2 c2_s 0 pwl(0 {vdd} 2.1u {vdd} 2.102u 0 3.1u 0 3.102u {vdd})
+vc3 c3_s 0 pwl(0 {vdd} 3.1u {vdd} 3.102u 0 4.1u 0 4.102u {vdd})
+vc4 c4_s 0 pwl(0 {vdd} 4.1u {vdd} 4.102u 0 5.1u 0 5.102u {vdd})
+vc5 c5_s 0 pwl(0 {vdd} 5.1u {vdd} 5.102u 0 6.1u 0 6.102u {vdd})
+vc6 c6_s 0 pwl(0 {vdd} 6.1u {vdd} 6.102u 0 7.1u 0 7.102u {vdd})
+vch ch_s 0 pwl(0 {vdd} 7.1u {vdd} 7.102u 0 8.1u 0 8.102u {vdd})
+rc0 c0_s code0_n 200
+rc1 c1_s code1_n 200
+rc2 c2_s code2_n 200
+rc3 c3_s code3_n 200
+rc4 c4_s code4_n 200
+rc5 c5_s code5_n 200
+rc6 c6_s code6_n 200
+rch ch_s half_n 200
 
-xdac sum code0 code1 code2 code3 code4 code5 code6 half p2d p2d_n vdda 0 sabel_caldac
+xdac sum code0_n code1_n code2_n code3_n code4_n code5_n code6_n half_n p2d p2d_n vdda 0
++ sabel_caldac
 
 * replicas of each bit's capacitor and the half unit, charged by a 2 us ramp
 vr0 r0 0 pwl(0 0 2u {vdd})

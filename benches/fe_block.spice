@@ -26,14 +26,14 @@ rp2dn p2dn_s p2d_n 200
 vbit bit 0 pwl(0 0 2.7u 0 2.701u {vdd})
 vcqen cq_en 0 {vdd}
 vrst int_rst 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
-vc0 code0 0 0
-vc1 code1 0 0
-vc2 code2 0 0
-vc3 code3 0 0
-vc4 code4 0 0
-vc5 code5 0 0
-vc6 code6 0 0
-vhalf half 0 0
+vc0 code0_n 0 {vdd}
+vc1 code1_n 0 {vdd}
+vc2 code2_n 0 {vdd}
+vc3 code3_n 0 {vdd}
+vc4 code4_n 0 {vdd}
+vc5 code5_n 0 {vdd}
+vc6 code6_n 0 {vdd}
+vhalf half_n 0 {vdd}
 
 * sensor model
 rs exc_s es 200
@@ -49,7 +49,8 @@ xota sum out vcm vcm_cmp ibias en vdda 0 sabel_ota
 xcmp out 0 cap_cmim w=5.77u l=5.77u m=1
 
 xfe sum out exc_s exc_r p1 p1_n p2 p2_n p2d p2d_n bit cq_en int_rst vdda 0 sabel_fe
-xdac sum code0 code1 code2 code3 code4 code5 code6 half p2d p2d_n vdda 0 sabel_caldac
+xdac sum code0_n code1_n code2_n code3_n code4_n code5_n code6_n half_n p2d p2d_n vdda 0
++ sabel_caldac
 
 .control
 save v(out) v(sum) v(p2) v(vdda)

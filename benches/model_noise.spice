@@ -19,7 +19,7 @@ vp2dn p2d_n 0 {phase == 2 ? 0 : vdd}
 vbit bit 0 0
 vcqen cq_en 0 {vdd}
 vrst int_rst 0 0
-vcode code 0 0
+vcode code_n 0 {vdd}
 
 * sensor model
 rs exc_s es 200
@@ -32,7 +32,7 @@ csense sum 0 0.5p
 
 xota sum out vcom vcom_cmp ibias en vdda 0 sabel_ota
 xfe sum out exc_s exc_r p1 p1_n p2 p2_n p2d p2d_n bit cq_en int_rst vdda 0 sabel_fe
-xdac sum code code code code code code code code p2d p2d_n vdda 0 sabel_caldac
+xdac sum code_n code_n code_n code_n code_n code_n code_n code_n p2d p2d_n vdda 0 sabel_caldac
 
 * The comparator's sampling switch and hold capacitor, sized as in sabel_comp, so that the
 * noise it samples from out can be read; the latch is left out for a unique operating point.

@@ -43,7 +43,7 @@ rsampn sampns samp_n 200
 rstrobe strobes strobe 200
 rrst rsts int_rst 200
 vcqen cq_en 0 {vdd}
-vcode code 0 0
+vcode code_n 0 {vdd}
 
 rs exc_s es 200
 rr exc_r er 200
@@ -55,7 +55,7 @@ csum sum 0 0.5p
 
 xota1 sum out vcom vcom_cmp ibias1 en vdd1 0 sabel_ota
 xfe sum out exc_s exc_r p1 p1_n p2 p2_n p2d p2d_n bit cq_en int_rst vdda 0 sabel_fe
-xdac sum code code code code code code code code p2d p2d_n vdda 0 sabel_caldac
+xdac sum code_n code_n code_n code_n code_n code_n code_n code_n p2d p2d_n vdda 0 sabel_caldac
 xcmp out vcom_cmp samp samp_n strobe bit vdda 0 sabel_comp
 
 * follower into the phase-1 load, its vcom pin stepped by 0.2 V at 5 and 6 us

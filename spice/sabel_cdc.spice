@@ -8,7 +8,8 @@ xphase clk en p1 p1_n p2 p2_n p2d p2d_n samp samp_n strobe vdda vssa sabel_phase
 
 * Front end and DAC; the summing node is the sensor's common electrode
 xfe sense out exc_s exc_r p1 p1_n p2 p2_n p2d p2d_n bit cq_en int_rst vdda vssa sabel_fe
-xdac sense code0 code1 code2 code3 code4 code5 code6 half p2d p2d_n vdda vssa sabel_caldac
+xdac sense code0_n code1_n code2_n code3_n code4_n code5_n code6_n half_n p2d p2d_n vdda vssa
++ sabel_caldac
 
 * Integrator amplifier, bias and vcom
 xota sense out vcom vcom_cmp ibias en vdda vssa sabel_ota
@@ -25,7 +26,8 @@ xwire_bit bit vssa cparasitic C=15f
 
 * Calibration logic
 xctrl clk en cal rst_n bit dout busy trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ code0 code1 code2 code3 code4 code5 code6 half int_rst cq_en vddd vssd sabel_ctrl_cosim
++ code0_n code1_n code2_n code3_n code4_n code5_n code6_n half_n int_rst cq_en vddd vssd
++ sabel_ctrl_cosim
 
 .ends sabel_cdc
 

@@ -1,7 +1,8 @@
 * sabel_ctrl on Icarus through d_cosim, with kit inverters on the lines into the analog blocks
 
 .subckt sabel_ctrl_cosim clk en cal rst_n bit dout busy trim0 trim1 trim2 trim3 trim4 trim5
-+ trim6 code0 code1 code2 code3 code4 code5 code6 half int_rst cq_en vddd vssd
++ trim6 code0_n code1_n code2_n code3_n code4_n code5_n code6_n half_n int_rst cq_en
++ vddd vssd
 
 * Inputs
 * One threshold with no unknown band: a clock passing through x would give Icarus two
@@ -22,21 +23,15 @@ a_logic [clk_d en_d cal_d rst_n_d bit_d]
 + delay=300p)
 
 * Outputs
-* The lines into the analog blocks are inverted digitally and again by a kit inverter on vddd,
-* which gives each analog input a real edge at half the transistors of a kit buffer.
-a_not_code6 code6_d code6_i sabel_ctrl_not
-a_not_code5 code5_d code5_i sabel_ctrl_not
-a_not_code4 code4_d code4_i sabel_ctrl_not
-a_not_code3 code3_d code3_i sabel_ctrl_not
-a_not_code2 code2_d code2_i sabel_ctrl_not
-a_not_code1 code1_d code1_i sabel_ctrl_not
-a_not_code0 code0_d code0_i sabel_ctrl_not
-a_not_half half_d half_i sabel_ctrl_not
+* Every line into the analog blocks leaves through a kit inverter on vddd, which gives it a
+* real edge at half the transistors of a kit buffer. The DAC takes the code and half lines
+* active low, so they go into the bridge as the logic drives them. int_rst and cq_en are
+* inverted digitally first.
 a_not_int_rst int_rst_d int_rst_i sabel_ctrl_not
 a_not_cq_en cq_en_d cq_en_i sabel_ctrl_not
 .model sabel_ctrl_not d_inverter(rise_delay=10p fall_delay=10p)
 a_outputs [dout_d busy_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
-+ code6_i code5_i code4_i code3_i code2_i code1_i code0_i half_i int_rst_i cq_en_i]
++ code6_d code5_d code4_d code3_d code2_d code1_d code0_d half_d int_rst_i cq_en_i]
 + [dout busy trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + code6_a code5_a code4_a code3_a code2_a code1_a code0_a half_a int_rst_a cq_en_a]
 + sabel_ctrl_dac
@@ -45,14 +40,14 @@ a_outputs [dout_d busy_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 
 * Kit inverters on the lines into the analog blocks
 * dout, busy and trim leave the IP for the host's logic, so they come straight from the bridge.
-xcode0 code0 code0_a vddd vssd sg13g2_inv_1
-xcode1 code1 code1_a vddd vssd sg13g2_inv_1
-xcode2 code2 code2_a vddd vssd sg13g2_inv_1
-xcode3 code3 code3_a vddd vssd sg13g2_inv_1
-xcode4 code4 code4_a vddd vssd sg13g2_inv_1
-xcode5 code5 code5_a vddd vssd sg13g2_inv_1
-xcode6 code6 code6_a vddd vssd sg13g2_inv_1
-xhalf half half_a vddd vssd sg13g2_inv_1
+xcode0 code0_n code0_a vddd vssd sg13g2_inv_1
+xcode1 code1_n code1_a vddd vssd sg13g2_inv_1
+xcode2 code2_n code2_a vddd vssd sg13g2_inv_1
+xcode3 code3_n code3_a vddd vssd sg13g2_inv_1
+xcode4 code4_n code4_a vddd vssd sg13g2_inv_1
+xcode5 code5_n code5_a vddd vssd sg13g2_inv_1
+xcode6 code6_n code6_a vddd vssd sg13g2_inv_1
+xhalf half_n half_a vddd vssd sg13g2_inv_1
 xint_rst int_rst int_rst_a vddd vssd sg13g2_inv_1
 xcq_en cq_en cq_en_a vddd vssd sg13g2_inv_1
 

@@ -63,10 +63,15 @@ def cosim(tmp_path_factory):
     analysis = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
     assert analysis, "ngspice did not report its analysis time"
 
-    names = ["v(clk)", "v(bit)", "v(en)", "v(dout)", "v(busy)", "v(half)", "v(int_rst)",
+    names = ["v(clk)", "v(bit)", "v(en)", "v(dout)", "v(busy)", "v(half_n)", "v(int_rst)",
              "v(cq_en)"] + [f"v(trim{bit})" for bit in range(7)] + \
-        [f"v(code{bit})" for bit in range(7)]
+        [f"v(code{bit}_n)" for bit in range(7)]
     waves = read_waves(folder / "waves.txt", names)
+
+    # the code and half lines leave active low; the checks read them as the logic drives them
+    for name in ["half"] + [f"code{bit}" for bit in range(7)]:
+        waves[f"v({name})"] = SUPPLY - waves[f"v({name}_n)"]
+
     assert waves["time"][-1] > (SIMULATED_US - 0.01) * 1e-6, "the transient stopped early"
     waves["cpu_per_us"] = float(analysis.group(1)) / SIMULATED_US
     return waves

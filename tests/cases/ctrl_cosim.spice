@@ -39,7 +39,8 @@ rbit bit_s bit_n 200
 xbit bit bit_n vddd 0 sg13g2_inv_1
 
 xctrl clk en cal rst_n bit dout busy trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ code0 code1 code2 code3 code4 code5 code6 half int_rst cq_en vddd 0 sabel_ctrl_cosim
++ code0_n code1_n code2_n code3_n code4_n code5_n code6_n half_n int_rst cq_en vddd 0
++ sabel_ctrl_cosim
 
 * Each output drives about one gate of the analog blocks
 cdout dout 0 5f
@@ -51,14 +52,14 @@ ctrim3 trim3 0 5f
 ctrim4 trim4 0 5f
 ctrim5 trim5 0 5f
 ctrim6 trim6 0 5f
-ccode0 code0 0 5f
-ccode1 code1 0 5f
-ccode2 code2 0 5f
-ccode3 code3 0 5f
-ccode4 code4 0 5f
-ccode5 code5 0 5f
-ccode6 code6 0 5f
-chalf half 0 5f
+ccode0 code0_n 0 5f
+ccode1 code1_n 0 5f
+ccode2 code2_n 0 5f
+ccode3 code3_n 0 5f
+ccode4 code4_n 0 5f
+ccode5 code5_n 0 5f
+ccode6 code6_n 0 5f
+chalf half_n 0 5f
 cint_rst int_rst 0 5f
 ccq_en cq_en 0 5f
 
@@ -67,9 +68,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 tran 5n 81u
-wrdata waves.txt v(clk) v(bit) v(en) v(dout) v(busy) v(half) v(int_rst) v(cq_en)
+wrdata waves.txt v(clk) v(bit) v(en) v(dout) v(busy) v(half_n) v(int_rst) v(cq_en)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
++ v(code0_n) v(code1_n) v(code2_n) v(code3_n) v(code4_n) v(code5_n) v(code6_n)
 rusage
 .endc
 

@@ -18,7 +18,7 @@ on Interface Circuits for CMOS-Integrable Bio-Chemical Sensors"), moved to 1.2 V
  exc_r ◄──┼── sabel_fe ◄──────────► sabel_ota ─────► sabel_comp ──bit──┬──► sabel_fe (CQ steering, phase-1 latch)
  sense ◄──┘   (CI, CQ)    ▲          (bias, vcom)     ▲ vcom_cmp       └──► sabel_ctrl
               ▲           │ sense        ▲ ibias, en (pins)                       │
-              │     sabel_caldac ◄──────────── code[6:0], half ───────────────────┤
+              │     sabel_caldac ◄────────── code_n[6:0], half_n ─────────────────┤
               │                                                                   │
               └──────────────────── int_rst, cq_en ───────────────────────────────┤
                                                                                   │

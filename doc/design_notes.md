@@ -350,6 +350,69 @@ end, OTA and comparator were schematics or extractions.
 
 The last drawing also fails the operating-point check of ota_stability at every corner.
 
+### Calibration DAC
+
+Each plate of the calibration DAC was driven by a kit AND gate (sg13g2_and2_1 on bits 0 to 3
+and the half unit, sg13g2_and2_2 on bits 4 to 6), 48 transistors in all. The whole-converter
+runs spend about 80 % of their CPU time in the PSP model, so we replaced each AND by an own NOR2
+of four sg13_lv devices that takes its code line active low. Bits 0 to 5 are driven by
+NOR(codeK_n, p2d_n), bit 6 by NOR(code6_n, p2d) and the half unit by NOR(half_n, p2d), which
+gives each plate the same waveform as before. The DAC now has 32 transistors, and the converter
+as simulated in the calibration row has 399 MOS instances instead of 415 (counted in the
+composed decks of the two calibration runs below). The code and half lines leave the logic
+wrapper (spice/sabel_ctrl_cosim.spice) through the same kit inverters as before but without the
+digital inverters in front of them, so the kit inverters now give the active-low lines.
+
+Each NOR is sized to be at least as strong as the output stage of the AND it replaces. The
+pull-down devices are the AND's output nmos (0.74/0.13, or 1.48/0.13 in two fingers on bits 4 to
+6), and each of the two series pmos is twice the AND's output pmos (2.24/0.13 in two fingers, or
+4.48/0.13 in four). The static code input is on the pmos at vdda and the phase on the pmos at the
+plate, so the inner node of a set bit stays at vdda and the phase edge only has to move the plate.
+The MIM units, their m and the 10 fF wire estimate on each plate are unchanged.
+
+Note that p2d_n now carries the gates of six NORs (about 24 um of gate width in the DAC against
+3 um before), while p2d carries about 9 um as before. The phase generator drives both lines with
+the same buffer, and phase_block still loads each with its own 140 fF estimate.
+
+caldac_block, from `signoff sim signoff/sabel.toml caldac_block --corner typical,slow,fast -j 2`
+on the schematics, before the change (on 7c0b014, run folder build/c0_before) and after it
+(build/c1):
+
+| Corner | bit_error_pct before, after | half_error_pct before, after | feedthrough_fc before, after | bit6_sign, half_sign |
+|---|---|---|---|---|
+| typical | 1.02, 1.20 | 0.13, 0.17 | 0.0014, 0.148 | 1, 1 before and after |
+| slow | 0.91, 1.03 | 0.25, 1.37 | 0.0041, 0.239 | 1, 1 before and after |
+| fast | 0.92, 1.68 | 0.70, 0.15 | 0.0007, -0.414 | 1, 1 before and after |
+
+The larger spread after the change comes from the bench, not from the plates. The bench takes
+each charge as `meas integ` of the summing source's current, a trapezoidal sum over the time
+points of currents that ngspice computed with gear, and that sum misses part of the fast edges.
+With the NOR the phase edge now reaches every plate through the gate-drain capacitance of its two
+phase devices, set or not, so the error changes. We reran the six decks of both run folders by
+hand in a scratch folder, with the charge taken instead from a current-controlled source into a
+capacitor, which ngspice integrates with the same method as the circuit. Every bit and the half
+unit then came within 0.004 % of its replica at every corner for both drivers, and the charge
+with no bit set stayed within 0.0004 fC. So the 1 % deficit recorded when the bench was written
+(under Block benches above) is also this integration error and not a voltage coefficient, which
+the kit's cmim_core model does not have. The bench was left as it is.
+
+In the whole converter the typical calibration from +1.5 pF
+(`signoff sim signoff/sabel.toml calibration --corner typical --at offset=1.5p --samples 0`,
+schematics with the drawn front end, OTA and comparator extracted) kept its residual, and the
+run got cheaper. Each figure is from one run on one thread, made one after the other on this
+machine but not under an identical load.
+
+| Run | residual_ff | points_per_us | Transient analysis time |
+|---|---|---|---|
+| AND gates (7c0b014, build/c3_before) | 1.411 | 580.7 | 332.9 s |
+| NOR2 (build/c3) | 1.415 | 574.6 | 311.9 s |
+
+The benches that load the summing node with the DAC moved very little (`signoff sim
+signoff/sabel.toml ota_stability model --corner typical -j 2`, before in build/c2_before and
+after in build/c2). The main loop's phase margin went from 77.19 to 77.15 degrees in phase 1 and
+from 78.08 to 77.96 in phase 2. The model's resolution went from 0.1713 to 0.1728 fF and its
+leakage stayed at 0.0396 %.
+
 ### Comparator offset over mismatch
 
 `make comp_offset` ran comp_block at typical over 30 mismatch samples (seeds 1 to 30) on the
