@@ -237,3 +237,50 @@ measurement code beside it. Each repair below has its test or run.
      - The previous value of ``cal`` resets to high, so a level held through reset is no edge.
      - logic_bench row: 20 cycles with no search after such a release, then a search on the next
        rising edge of ``cal``.
+
+Review of the drawn core
+------------------------
+
+The landed tree with the drawn front end, OTA and comparator was read as a design review, with
+whole-converter runs on the three extractions beside it. The repairs of its first two findings
+are below; the others are open in ``signoff/pending`` or wait for the next repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The conversion row asks for the extracted core, but every converter row simulated the
+       schematics. With the extractions and the 50 ns maximum step, four of eight converter runs
+       stopped with "timestep too small", and with 10 ns three of fourteen still did (the
+       schematics at reltol 1e-3 as a step grew into p2d's RC-delayed edge, and both
+       calibrations at the fast corner). On the extractions the typical conversion from
+       -0.4 pF read 0.96 % with a wake-up of 3.50 us, over the 3 us row, and the drawn CQ read
+       0.9 % above its schematic.
+     - a binding row unmet, and the wake-up row fails once the extraction goes in
+     - Every row of signoff/sabel.toml simulates the three extractions. The converter decks run
+       at reltol 1e-3 with a 10 ns maximum step, KLU and ``noopiter``, with the phase generator
+       of finding 25. The host's clock ramps are broken into 0.25 ns segments, because a
+       0.8 ns step inside a ramp diverged at the fast corner. A run that still stops is rerun
+       once with a 2 ns step and prints ``reruns = 1``. The drawn CQ's TopMetal1 ends 1.2 um
+       inside the MIM edge, which takes its coupling to the summing node from 6.92 to 2.37 fF.
+     - The conversion, function_typical, wake_up, active_power and calibration rows on the
+       extraction; the rows cq_step_typical, cq_step_slow and cq_step_fast of
+       signoff/sabel_fe.toml (within 0.3 % of the schematic); ``make runs`` (the recorded runs
+       in the design notes, section on the extracted core).
+   * - 25
+     - A conversion cycle cost about 1200 time points, 950 of them in ten bursts at the clock
+       edges and at the phase generator's delayed edges, which were RC ramps (rppd into a MIM,
+       about 12 ns) into plain inverters. Steps grew on each ramp until one spanned the
+       switching behind it.
+     - causes stops and sets CI's time
+     - Each delay is a short chain of weak inverters with gate edges, every phase edge comes
+       within 12 ns of its clock edge at typical, and p1d and p1d_n are removed.
+     - The rows phase_nonoverlap, phase_switch_before_plate, phase_samp_before_strobe,
+       phase_settle, phase_first_after_en and phase_en_low_static at every corner; the
+       crossings and the side-by-side CPU figures in the design notes.

@@ -144,15 +144,11 @@ def _strobe_edges(time, strobe, vdda, start):
     return edges
 
 
-def plate_move_mv(time, strobe, p2, plate, vdda, start):
-    """Largest movement of CQ's plate between each strobe and the opening of p2, in mV.
-
-    The plate must be still there: a movement puts CQ's charge into a live integrator.
-    """
-    time = np.asarray(time, dtype=float)
+def _strobe_and_opening(time, strobe, p2, vdda, start):
+    """Each rising strobe edge with the opening of p2 that follows it in the same phase."""
     strobes = _strobe_edges(time, strobe, vdda, start)
     opens = falling_edges(time, p2, vdda / 2, 0.1 * vdda, start)
-    moves = []
+    pairs = []
     for moment in strobes:
         later = opens[opens > moment]
         if len(later) == 0:
@@ -161,9 +157,20 @@ def plate_move_mv(time, strobe, p2, plate, vdda, start):
             raise WaveformError(
                 f"p2 opens {(later[0] - moment) * 1e9:.1f} ns after the strobe at "
                 f"{moment * 1e6:.4f} us, not within the same phase")
-        moves.append(np.interp(later[0], time, plate) - np.interp(moment, time, plate))
-    if not moves:
+        pairs.append((moment, later[0]))
+    if not pairs:
         raise WaveformError("no strobe is followed by p2 opening in the record")
+    return pairs
+
+
+def plate_move_mv(time, strobe, p2, plate, vdda, start):
+    """Largest movement of CQ's plate between each strobe and the opening of p2, in mV.
+
+    The plate must be still there: a movement puts CQ's charge into a live integrator.
+    """
+    time = np.asarray(time, dtype=float)
+    moves = [np.interp(opening, time, plate) - np.interp(moment, time, plate)
+             for moment, opening in _strobe_and_opening(time, strobe, p2, vdda, start)]
     return float(np.max(np.abs(moves))) * 1e3
 
 
@@ -175,21 +182,9 @@ def strobe_step_mv(time, strobe, p2, out, vdda, start, before=1e-9, ahead=1e-9):
     the integrator still holds CI.
     """
     time = np.asarray(time, dtype=float)
-    strobes = _strobe_edges(time, strobe, vdda, start)
-    opens = falling_edges(time, p2, vdda / 2, 0.1 * vdda, start)
-    steps = []
-    for moment in strobes:
-        later = opens[opens > moment]
-        if len(later) == 0:
-            continue
-        if later[0] - moment > 0.25e-6:
-            raise WaveformError(
-                f"p2 opens {(later[0] - moment) * 1e9:.1f} ns after the strobe at "
-                f"{moment * 1e6:.4f} us, not within the same phase")
-        read = max(later[0] - ahead, moment)
-        steps.append(np.interp(read, time, out) - np.interp(moment - before, time, out))
-    if not steps:
-        raise WaveformError("no strobe is followed by p2 opening in the record")
+    steps = [np.interp(max(opening - ahead, moment), time, out)
+             - np.interp(moment - before, time, out)
+             for moment, opening in _strobe_and_opening(time, strobe, p2, vdda, start)]
     return float(np.max(np.abs(steps))) * 1e3
 
 

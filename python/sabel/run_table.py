@@ -36,7 +36,7 @@ def row(folder):
     if len(cpu) != 1:
         raise TableError(f"{folder}: no transient analysis time in run.log")
     figures = {name: float(value) for name, value in FIGURE.findall(log)}
-    for name in ("command.log", "stdout.log"):
+    for name in ("command.log", "post.log"):
         if (folder / name).is_file():
             figures.update({n: float(v) for n, v in FIGURE.findall((folder / name).read_text())})
     if "points_per_us" not in figures:

@@ -204,9 +204,10 @@ make sim                  # the whole converter at typical, then the host's read
 make reading CDIFF=0.25p  # one reading from the loop model fitted at typical, in under a second
 ```
 
-`make sim` is the transistor run: 137 us of the whole converter on one ngspice thread, which took
-19 min on this machine (1,139 s, `signoff sim` of the conversion bench at typical from +0.25 pF,
-with the model's fit), and it prints nothing until it ends. It then prints the host's reading of
+`make sim` is the transistor run: 134 us of the whole converter with the front end, OTA and
+comparator extracted, on one ngspice thread, which took 632 s of ngspice's CPU time at typical
+from +0.25 pF with seven other runs going (`make runs` on 4100f6c), before the model's fit
+that follows it. It prints nothing until it ends. It then prints the host's reading of
 the 128 judged bits. `make reading` answers in under a second from the loop model with the
 parameters in model/sabel_loop_typical.svh (written by `make model_params`), and says that its
 reading comes from the model, not from transistors. At +0.25 pF it read +0.2514 pF; a single
@@ -223,7 +224,7 @@ doc/design_review.rst:
 | Target | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of crossings/sabel_crossings.toml |
-| `make runs` | the recorded transistor runs: the trim kept through 20 us of power-down, and the slow calibration from +50 fF |
+| `make runs` | the recorded whole-converter runs on the extracted core: every conversion of the rows, the typical calibration with two mismatch samples, the calibration at slow and fast, the trim kept through 20 us of power-down and the slow calibration from +50 fF, then their table of time points and CPU time (python/sabel/run_table.py) |
 | `make comp_offset` | comp_block over 30 fixed-seed mismatch samples at typical |
 | `make layout_png` | doc/layout_*.png, pictures of the drawn blocks, made by python/sabel/layout_png.py |
 | `make flow` | the calibration logic through the kit's OpenROAD flow into build/flow, and its figures |

@@ -532,6 +532,155 @@ stopped at the same time.
   every clean-clone run at that tolerance so far, and the extracted core and the speed-up stay
   open in signoff/pending.
 
+## Extracted core in the converter rows
+
+From commit 81b4256 on, every row of signoff/sabel.toml simulates the extractions of the front
+end, OTA and comparator (capacitance only), and the nets between blocks carry their estimated
+wire loads at the top level. The converter decks run at reltol 1e-3 with a 10 ns maximum step,
+KLU and `noopiter`.
+
+### Phase generator without RC delays
+
+- **The RC delays let the steps grow into the next switching.** The old generator delayed each
+  edge through rppd into a MIM (about 12 ns) and a plain inverter, so ngspice grew its steps on
+  the slow ramp and one step then spanned the inverter's switching and the cascade behind it
+  (p2d, the strobe, the comparator). In the kit's PSP model, which has no Newton limiting, such a
+  step can diverge to NaN (cause of the simulator stops, above). Each delay is now a chain of
+  weak inverters with gate edges: nmos 0.15/0.13 um and pmos 0.15/2.3 um for the four-stage
+  chains that set the non-overlap (p1x, p2x), pmos 0.15/2 um for the two-stage chains of the
+  sampling switch and the strobe (sd, std), and six stages with pmos 0.15/3 um for en. Only the
+  pmos are long, because a long nmos leaks more at the fast corner: a first cut with 1 um nmos
+  drew 78 nA with en low at fast against 23 nA for the old generator, and the cell now draws
+  21.5 nA. p1d and p1d_n are gone, and p2 is held off by p1x, a delayed copy of p1 inside the
+  cell. The cell has 110 transistors.
+- **en's delay must outlast an early en.** With an en chain of 4.5 ns the strobe fired when en
+  rose 5 ns before a falling clk edge (phase_block's early case, typical and fast), because the
+  strobe latch is armed while clk is high. The six-stage chain of 3 um pmos gives about 9 ns.
+- **The non-overlap at ff, 0 C, 1.32 V** was 1.98 ns with 2 um pmos in the four-stage chains,
+  under the 2 ns aimed at, and is 2.48 ns with 2.3 um.
+- **The ss operating point.** The direct Newton solve of the new cell diverged at the slow corner,
+  so phase_block takes `noopiter`, as the converter decks do.
+
+The margins, from `signoff sim crossings/sabel_crossings.toml phase_block --corner ... -j 2` on
+the tree of 81b4256 (run folder /tmp/ph/pbx_final, schematic), in ns and nA; the rows hold the
+non-overlap to 2 ns, the switch-to-plate time to 1 ns, the sampling switch to 0.5 ns ahead of
+the strobe and the settling to 20 ns at the three corners:
+
+| Corner | Non-overlap | Switch to plate | samp to strobe | strobe to p2 | Settle after a clk edge | First phase errors | en-low errors | Current with en low, nA |
+| typical | 3.63 | 3.53 | 1.61 | 3.07 | 11.93 | 0 | 0 | 1.42 |
+| slow | 4.94 | 4.81 | 2.18 | 4.11 | 16.38 | 0 | 0 | 0.17 |
+| fast | 2.88 | 2.85 | 1.26 | 2.64 | 9.71 | 0 | 0 | 21.55 |
+| slow_hot | 5.88 | 5.74 | 2.58 | 4.85 | 19.17 | 0 | 0 | 0.60 |
+| fast_hot_low | 3.94 | 3.86 | 1.74 | 3.48 | 13.10 | 0 | 0 | 16.66 |
+| fast_cold_high | 2.48 | 2.43 | 1.11 | 2.22 | 8.34 | 0 | 0 | 4.73 |
+| slow_cold_bcs | 4.94 | 4.83 | 2.18 | 4.12 | 16.34 | 0 | 0 | 0.20 |
+| fast_hot_wcs | 2.86 | 2.84 | 1.26 | 2.63 | 9.72 | 0 | 0 | 21.51 |
+| typical_bcs | 3.63 | 3.53 | 1.61 | 3.07 | 11.91 | 0 | 0 | 1.46 |
+| typical_wcs | 3.62 | 3.52 | 1.61 | 3.06 | 11.93 | 0 | 0 | 1.47 |
+
+Settle is the time from a clock edge to the last phase edge that it sets off, the later of the
+two edges (the strobe's fall after the falling edge).
+
+### Simulator stops on the extraction
+
+- **A stop inside the clock's ramp.** With the new phase generator, the fast calibration from
+  +1.5 pF stopped at 52.0006 us, 0.6 ns into the 2 ns ramp of a falling clock edge (`signoff
+  sim signoff/sabel.toml calibration --corner fast --at offset=1.5p --samples 0` on the tree of
+  81b4256 before the clock change). We found the step with a small library preloaded into
+  ngspice, kept outside the project, which unmasks the invalid-operation trap after 30 s of CPU
+  and, when it fires, reads the simulation time from the model's arguments: the first invalid
+  operation was in the kit's psp103.osdi, in an attempt that ended at 52.0014 us. ngspice had
+  grown its step to 0.8 ns inside the ramp, and that step spanned the switching of the host's
+  clock inverter and the phase generator behind it. The host's clock ramps are now broken into
+  0.25 ns segments, whose corners are breakpoints, so no step inside a ramp is longer than
+  0.25 ns. Both fast calibrations then ran (6.43 and 8.42 fF).
+- **Settings side by side.** The first 30 us of the typical conversion from -0.4 pF, extracted
+  core, reltol 1e-3, 10 ns maximum step (decks copied from the run folder of `signoff sim` on
+  81b4256 with the transient cut to 30 us, four runs at once). The last column compares the
+  integrator output 3 ns before each rising clock edge from 5.5 us on, and every run kept the
+  same 24 bits:
+
+  | Deck | CPU | Time points | Integrator against the first deck |
+  |---|---|---|---|
+  | pulse clock, Sparse 1.3 | 134.6 s | 14,269 | |
+  | KLU | 128.2 s | 14,285 | 0.013 mV |
+  | `set xtrtol=3` | 105.8 s | 10,294 | 0.28 mV |
+  | clock ramps in 0.25 ns segments (run later, beside the two fast calibrations) | 123.6 s | 15,630 | 0.026 mV |
+
+  KLU and the segmented ramps are kept. xtrtol 3 is not, because it moved the integrator by
+  0.28 mV, the charge of 1.2 fF of input in one cycle, where the resolution row is 1 fF.
+- **strobe_step_mv read p2's opening.** The measurement read the integrator 4 ns after the
+  strobe, which the old generator held well ahead of p2 opening. The strobe now comes about
+  3 ns before p2 opens, so the reading took the first millivolts of phase 1 (2.0 mV at slow).
+  It now reads 1 ns before p2 opens, and its test catches a swapped strobe edge by that rule.
+
+### Whole-converter runs on the extraction
+
+`make runs` on the tree of 4100f6c (the commit with the NOR2 DAC drivers; build/runs), with
+`-j 3`, `-j 2` and `-j 1` for its three groups and the kept-trim run beside them, eight runs at
+once on this 8-core machine. Every run has the front end, OTA and comparator extracted, reltol
+1e-3, a 10 ns maximum step, KLU, `noopiter` and the segmented clock ramps. The CPU column is
+ngspice's own transient analysis time. None of the 18 runs stopped, and none was rerun.
+
+| Run | Simulated, us | Maximum step | Points per us | CPU, s | CPU per us, s | Stop and rerun | Figure |
+|---|---|---|---|---|---|---|---|
+| calibration/fast_offset_-1.7p | 70 | 10n | 572 | 318 | 4.55 | none | residual_ff 8.424 |
+| calibration/fast_offset_1.5p | 70 | 10n | 569 | 322 | 4.60 | none | residual_ff 6.439 |
+| calibration/slow_offset_-1.7p | 70 | 10n | 570 | 342 | 4.89 | none | residual_ff 14.6 |
+| calibration/slow_offset_1.5p | 70 | 10n | 572 | 335 | 4.79 | none | residual_ff 7.478 |
+| calibration/typical_offset_-1.7p | 70 | 10n | 578 | 323 | 4.61 | none | residual_ff 12.77 |
+| calibration/typical_offset_-1.7p_sample_1 | 70 | 10n | 579 | 340 | 4.85 | none | residual_ff 13.18 |
+| calibration/typical_offset_-1.7p_sample_2 | 70 | 10n | 574 | 343 | 4.90 | none | residual_ff 6.975 |
+| calibration/typical_offset_1.5p | 70 | 10n | 575 | 316 | 4.52 | none | residual_ff 1.415 |
+| calibration/typical_offset_1.5p_sample_1 | 70 | 10n | 576 | 322 | 4.60 | none | residual_ff 2.716 |
+| calibration/typical_offset_1.5p_sample_2 | 70 | 10n | 575 | 331 | 4.73 | none | residual_ff 2.298 |
+| conversion/fast_cdiff_-0.4p | 134 | 10n | 573 | 613 | 4.57 | none | error_pct 0.1817 |
+| conversion/fast_cdiff_0.25p | 134 | 10n | 577 | 625 | 4.66 | none | error_pct 0.3747 |
+| conversion/slow_cdiff_-0.4p | 134 | 10n | 581 | 671 | 5.01 | none | error_pct 0.2539 |
+| conversion/slow_cdiff_0.25p | 134 | 10n | 586 | 642 | 4.79 | none | error_pct 0.1343 |
+| conversion/typical_cdiff_-0.4p | 134 | 10n | 580 | 627 | 4.68 | none | error_pct 0.1796 |
+| conversion/typical_cdiff_0.25p | 134 | 10n | 586 | 632 | 4.72 | none | error_pct 0.7959 |
+| calibration/slow_offset_0.05p | 70 | 10n | 567 | 326 | 4.65 | none | residual_ff 16.34 |
+| wake_kept_trim/typical | 231 | 10n | 551 | 1029 | 4.45 | none | error_pct 0.7959 |
+
+The conversions cover both inputs at every corner, the typical calibrations both offsets with
+two mismatch samples each (seeds as signoff draws them for `--samples 2`), and the corner
+calibrations both offsets at slow and fast. The last two rows are the recorded runs of the plan's
+review: the slow calibration from +50 fF ends 16.3 fF from its offset, and after 20 us of
+power-down with CS stepped by +0.25 pF the conversion with the kept trim meets its row from
+0.5 us after the second rising edge of en.
+
+### CPU time, before and after
+
+The first 30 us of each converter bench, five runs at once in one sitting, with en at 5 us in
+all five (the decks of this tree moved back from 2 us for the comparison) and the transient cut
+to 30 us in decks copied from `signoff sim` run folders:
+
+| Bench | Tree and settings | CPU | Time points | CPU per simulated us | Points per us |
+|---|---|---|---|---|---|
+| conversion, typical, +0.25 pF | 05a4cc4: schematics, reltol 1e-4, 50 ns | 175.1 s | 30,773 | 5.84 s | 1,026 |
+| calibration, typical, +1.5 pF | 05a4cc4 | 179.2 s | 31,046 | 5.97 s | 1,035 |
+| conversion | 4100f6c: extractions, reltol 1e-3, 10 ns, KLU, segmented clock ramps, NOR2 DAC | 123.0 s | 15,804 | 4.10 s | 527 |
+| calibration | 4100f6c | 124.3 s | 15,536 | 4.14 s | 518 |
+| conversion with the old phase generator | 4100f6c with 05a4cc4's sabel_phase (RC delays, p1d) | 137.2 s | 17,212 | 4.57 s | 574 |
+
+power_down at fast, whole runs of 36 us beside `make runs`: 89.1 s on 05a4cc4 (2.47 s per
+simulated us, 158.3 nA) and 75.4 s on 4100f6c (2.09 s, 313 points per us, 146.9 nA).
+
+Against 05a4cc4 the converter benches cost 30 % less CPU per simulated microsecond with the
+extracted core in them, and the runs are shorter (134 us and 70 us against 137 and 76). The new
+phase generator alone takes 10 % off the CPU and 8 % off the time points of the same circuit.
+Eight runs at once cost 10 to 20 % more per simulated microsecond than five (4.5 to 5.0 s in the
+table of `make runs` above). The aim of 150 min of CPU for the whole `.ci/run` is not met: the six conversions
+and fourteen calibrations of CI take about 140 min on their own at these rates (CI's own figures
+are in the last section).
+
+Two more ways to cut the time were tried and dropped. The OTA drawn with fewer, wider fingers
+(from 125 extracted instances to 55) lost up to 24 dB of gain, because the kit's model gives a
+different current per micron at each finger width, so the mirrors lose their ratios (drawn
+blocks, above). `set xtrtol=3` took 21 % off but moved the integrator by 0.28 mV (simulator
+stops on the extraction, above).
+
 ## CPU time of the converter runs
 
 The converter benches stay at reltol 1e-4 with ngspice's trtol of 1, as they landed (see the
