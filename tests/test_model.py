@@ -73,6 +73,11 @@ def test_check_fails_out_of_range_and_missing():
     fit.check(NOMINAL)
     with pytest.raises(fit.FitError, match="GAIN_DB"):
         fit.check({**NOMINAL, "GAIN_DB": 200.0})
+    # a badly settling phase 2 is a figure for the model, but more than half of the step
+    # missing is no settling at all
+    fit.check({**NOMINAL, "UNSETTLED": 0.045})
+    with pytest.raises(fit.FitError, match="UNSETTLED"):
+        fit.check({**NOMINAL, "UNSETTLED": 0.6})
     with pytest.raises(fit.FitError, match="no value for CQ"):
         fit.check({name: value for name, value in NOMINAL.items() if name != "CQ"})
 

@@ -65,7 +65,7 @@ RANGES = {
     "GAIN_DB": ("dB", 1.0, 30.0, 120.0),
     "GAIN_DB_SLOPE": ("dB/V", 1.0, -500.0, 500.0),
     "GAIN_DB_CURVE": ("dB/V^2", 1.0, -5000.0, 5000.0),
-    "UNSETTLED": ("", 1.0, -0.01, 0.01),
+    "UNSETTLED": ("", 1.0, -0.05, 0.5),
     "COMP_OFFSET": ("mV", 1e3, -50.0, 50.0),
     "COMP_NOISE": ("uV rms", 1e6, 1.0, 3000.0),
     "Q1_NOISE": ("fC rms", 1e15, 0.001, 30.0),

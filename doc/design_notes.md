@@ -614,6 +614,18 @@ two edges (the strobe's fall after the falling edge).
   3 ns before p2 opens, so the reading took the first millivolts of phase 1 (2.0 mV at slow).
   It now reads 1 ns before p2 opens, and its test catches a swapped strobe edge by that rule.
 
+### Planted faults on the extraction
+
+- **The booster fault read as a crash.** Both circuit faults now change the schematic and the
+  layout alike, because the rows simulate the extraction. With the booster's input on the wrong
+  fold node in the drawn OTA, the model's fit stopped at every corner on UNSETTLED = 0.043 to
+  0.045, outside its bound of -0.01 to 0.01, so loop_leakage gave no value, and a crash is no
+  catch. The bound was far inside the range that the model's charge term, (1 - UNSETTLED)
+  times the plates' charge, describes. It is now -0.05 to 0.5, the fit of the landed circuit
+  gives -0.00015 to 0.00097, and the fault reads 1.18 to 1.55 % of leakage a cycle against the
+  row's 0.5 % (`signoff sim signoff/sabel.toml model --corner typical,slow,fast` on a patched
+  copy of ed9b637). More than half of the step missing still stops the fit.
+
 ### Whole-converter runs on the extraction
 
 `make runs` on the tree of 4100f6c (the commit with the NOR2 DAC drivers; build/runs), with
