@@ -27,36 +27,41 @@ on Interface Circuits for CMOS-Integrable Bio-Chemical Sensors"), moved to 1.2 V
 
 ## Results
 
-The rows of signoff/sabel.toml simulate the schematic netlists with estimated wire loads, and
-the model rows run the loop model fitted to those schematics at each corner. The front end, OTA
-and comparator are drawn (layout/), DRC-clean and LVS-matched, and their own configurations
-simulate their extractions. The converter rows do not use the extractions yet, because with them
-the converter runs stop with "timestep too small" at the looser tolerance that would make them
-affordable: the kit's PSP model diverges to NaN when a long step spans a delayed edge of the
-phase generator (doc/design_notes.md, "Cause of the simulator stops", and
-`layout_in_converter_rows` in signoff/pending). The figures below come from the `.ci/run` of
-commit 01f510a on a clean clone with an empty HOME (37.9 min on 8 cores, 235 min of CPU; the run
-folders of `signoff run signoff/sabel.toml` and of the three analog configurations). sabel ended
-SIGNOFF OPEN, with range_low_capacitance_corner its only failing row, which signoff/pending
-lists.
+Every row of signoff/sabel.toml simulates the extractions of the drawn front end, OTA and
+comparator (capacitance only), with the phase generator and the calibration DAC as schematics
+and estimated wire loads on the nets between the blocks, and the model rows run the loop model
+fitted to those same netlists at each corner. The converter decks run at reltol 1e-3 with a
+10 ns maximum step (doc/design_notes.md, "Extracted core in the converter rows"). The figures
+below come from the `.ci/run` of commit 2a282e6 on a clean clone with an empty HOME (33.1 min on
+8 cores, 214 min of CPU; the run folders of `signoff run signoff/sabel.toml` and of the three
+analog configurations). sabel ended SIGNOFF OPEN, with range_low_capacitance_corner its only
+failing row, which signoff/pending lists. In "From", "extracted core" means the three drawn
+blocks extracted with the phase generator and DAC as schematics.
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
-| function_typical and conversion: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.015, 0.60 | 0.13, 0.25 | 0.37, 0.18 | schematic |
-| wake_up, us (+0.25, -0.40 pF) | at most 3 | 1.50, 0.50 | 0.50, 0.50 | 0.50, 0.50 | schematic |
-| active_power, uW (+0.25, -0.40 pF; the row is at typical) | at most 150 | 73.1, 73.2 | 62.6, 62.6 | 85.1, 85.1 | schematic |
-| calibration and calibration_corners: residual after the check step, fF (+1.5, -1.7 pF) | at most 40 | 1.34, 13.0 | 7.72, 14.6 | 6.46, 8.63 | schematic |
-| calibration_mismatch: the same over four mismatch samples at typical, fF | at most 40 | 0.77 to 17.3 | | | schematic |
-| ota_gain, dB | at least 60 | 72.8 | 71.1 | 73.2 | schematic |
-| ota_stability: main loop margin, deg (phase 1, phase 2) | at least 60 | 82.7, 83.1 | 82.5, 82.9 | 82.0, 82.4 | schematic |
-| booster_stability: gain-boost loop margin, deg (phase 1, phase 2) | at least 60 | 76.1, 77.2 | 76.6, 77.9 | 75.7, 76.9 | schematic |
-| powerdown_current, nA (fast, 70 C) | at most 500 | | | 158 | schematic |
-| resolution, fF rms (sinc2 over 256 cycles, swept input) | at most 1.0 (stretch 0.5) | 0.169 | 0.222 | 0.148 | model |
+| function_typical and conversion: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.80, 0.18 | 0.13, 0.25 | 0.37, 0.18 | extracted core |
+| wake_up, us (+0.25, -0.40 pF) | at most 3 | 1.50, 0.50 | 1.50, 0.50 | 1.50, 0.50 | extracted core |
+| active_power, uW (+0.25, -0.40 pF; the row is at typical) | at most 150 | 71.6, 71.6 | 61.3, 61.3 | 82.9, 82.8 | extracted core |
+| calibration and calibration_corners: residual after the check step, fF (+1.5, -1.7 pF) | at most 40 | 1.42, 12.8 | 7.48, 14.6 | 6.44, 8.42 | extracted core |
+| calibration_mismatch: the same over four mismatch samples at typical, fF | at most 40 | 1.78 to 15.0 | | | extracted core |
+| ota_gain, dB | at least 60 | 72.8 | 71.1 | 73.3 | extracted |
+| ota_stability: main loop margin, deg (phase 1, phase 2) | at least 60 | 77.1, 78.0 | 76.9, 77.8 | 76.1, 77.0 | extracted OTA and front end |
+| booster_stability: gain-boost loop margin, deg (phase 1, phase 2) | at least 60 | 78.7, 79.9 | 77.5, 79.0 | 79.2, 80.3 | extracted OTA and front end |
+| powerdown_current, nA (fast, 70 C) | at most 500 | | | 147 | extracted core |
+| resolution, fF rms (sinc2 over 256 cycles, swept input) | at most 1.0 (stretch 0.5) | 0.173 | 0.209 | 0.152 | model |
 | loop_leakage, % a cycle | at most 0.5 | 0.040 | 0.046 | 0.039 | model |
-| range_trimmed_full_scale and range_low_capacitance_corner: resolution over +/- 0.5 pF, fF | at most 1.0 | 0.87 | 0.22 | 8.74 (unmet, pending) | model |
-| model_agreement: model against transistors over 128 cycles, % of full scale (+0.25, -0.40 pF) | at most 1.0 | 0, 0.78 | 0.78, 0.78 | 0.78, 0.78 | model and schematic |
+| range_trimmed_full_scale and range_low_capacitance_corner: resolution over +/- 0.5 pF, fF | at most 1.0 | 0.88 | 0.21 | 8.74 (unmet, pending) | model |
+| model_agreement: model against transistors over 128 cycles, % of full scale (+0.25, -0.40 pF) | at most 1.0 | 0.78, 0 | 0.78, 0.78 | 0.78, 0.78 | model and extracted core |
+| phase_nonoverlap, phase_switch_before_plate, phase_samp_before_strobe: ns | at least 2, 1, 0.5 | 3.63, 3.53, 1.61 | 4.94, 4.81, 2.18 | 2.88, 2.85, 1.26 | schematic |
+| phase_settle, ns; phase_first_after_en and phase_en_low_static, errors | at most 20; 0 and 0 | 11.9; 0, 0 | 16.4; 0, 0 | 9.7; 0, 0 | schematic |
 | logic_bench: failed checks of 9975; logic_reset: unknown outputs | 0; 0 | 0; 0 | | | logic in Icarus |
 | flow_violations; setup and hold slack, ns (slow; fast) | 0; at least 0 | 0; 98.5 and 0.397; 99.3 and 0.133 | | | routed logic |
+
+One converter run of that CI stopped: the third mismatch sample of the typical calibration from
++1.5 pF stopped at 51.0126 us and ran through on its rerun with a 2 ns maximum step
+(`reruns = 1`; doc/design_notes.md, "Simulator stops on the extraction"). Every other run ran
+through at the 10 ns step.
 
 The model's agreement is a count of 128 bits, so it moves in steps of 0.78 %. In five of the six
 conversions the model counted one more one than the transistors. The first bit of the window
@@ -66,16 +71,17 @@ transistors, silent in transient, decide on their offsets alone. The OTA's own o
 typical), which the comparator sees beside its own, is not in the model.
 
 The three planted faults of signoff/sabel.toml were caught (the vcom header's polarity by
-powerdown_current, the booster's input on the wrong fold node by loop_leakage, and the trial bit
-kept on the wrong comparator polarity by logic_bench). The drawn
-blocks' own rows, from `signoff run signoff/sabel_ota.toml`, `sabel_fe.toml` and
-`sabel_comp.toml` in the same run (SIGNOFF PASS on each, DRC clean, LVS matched, and the planted
-layout fault of the front end caught):
+powerdown_current, the booster's input on the wrong fold node by loop_leakage, each drawn in the
+schematic and the layout alike, and the trial bit kept on the wrong comparator polarity by
+logic_bench). The drawn blocks' own rows, from `signoff run signoff/sabel_ota.toml`,
+`sabel_fe.toml` and `sabel_comp.toml` in the same run (SIGNOFF PASS on each, DRC clean, LVS
+matched, and the planted layout fault of the front end caught):
 
 | Row (configuration) | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
 | ota_gain (sabel_ota), dB | at least 60 | 72.8 | 71.1 | 73.3 | extracted |
-| cq_step (sabel_fe, with the drawn OTA), mV per V | 95.0 to 104.5 | 100.8 | 100.4 | 101.1 | extracted |
+| cq_step (sabel_fe, with the drawn OTA), mV per V | 95.0 to 104.5 | 100.01 | 99.66 | 100.23 | extracted |
+| cq_step_typical, cq_step_slow, cq_step_fast: the same within 0.3 % of the schematic's 99.88, 99.55 and 100.09 | 99.58 to 100.18, 99.25 to 99.85, 99.79 to 100.39 | 100.01 | 99.66 | 100.23 | extracted |
 | decision_time (sabel_comp), ns | at most 5 | 1.90 | 2.77 | 1.40 | extracted |
 
 The pictures doc/layout_sabel_fe.png, doc/layout_sabel_ota.png and doc/layout_sabel_comp.png are
@@ -85,12 +91,14 @@ The schematic pictures doc/schematic_CELL.png are written by `make schematic_png
 it with ImageMagick.
 
 The conversion bench also prints, over the 128 judged cycles, CQ's plate movement between the
-strobe and p2 opening (`cq_move_mv`, 0.09 to 0.75 mV of coupling onto a plate that its driver
-holds at a rail), the integrator's step across the strobe (`strobe_step_mv`, 0.005 to 0.019 mV of
-kickback) and the largest movement of the integrator output in the 100 ns before the sampling
-switch opens (`settle_tail_mv`, 0.21 to 0.56 mV), all from the same run. The last one is the
-settling tail of phase 2, which a vcom divider of a third of the resistance cut to 0.105 mV in
-a typical run; that divider is not in the design yet (`ota_vcom_settling` in signoff/pending).
+strobe and p2 opening (`cq_move_mv`, 0.28 to 0.77 mV of coupling onto a plate that its driver
+holds at a rail), the integrator's step from 1 ns before the strobe to 1 ns before p2 opens
+(`strobe_step_mv`, 0.034 to 0.12 mV, the kickback and what is left of the sampling switch's own
+injection 1.6 ns earlier) and the largest movement of the integrator output in the 100 ns before
+the sampling switch opens (`settle_tail_mv`, 0.20 to 0.56 mV), all from the same run. The last
+one is the settling tail of phase 2, which a vcom divider of a third of the resistance cut to
+0.105 mV in a typical run; that divider is not in the design yet (`ota_vcom_settling` in
+signoff/pending).
 
 ## Flow of the calibration logic
 

@@ -77,37 +77,40 @@ over the full +/- 0.5 pF at the fast corner its readings clip near the ends.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 01f510a on a clean clone (37.9 min on 8
+Every figure below comes from the `.ci/run` of commit 2a282e6 on a clean clone (33.1 min on 8
 cores), from the run folders of `signoff run signoff/sabel.toml` and of the three drawn blocks'
-own configurations. "Schematic" means the blocks' xschem netlists with estimated wire loads,
-"extracted" the drawn block's layout extraction, and "model" the loop model fitted at that corner
-to the schematics' block decks. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
-0 C, high capacitors and resistors) and fast (ff, 1.32 V, 70 C, low capacitors and resistors).
+own configurations. "Extracted core" means the converter with the drawn front end, OTA and
+comparator extracted and the phase generator and DAC as schematics, "extracted" a drawn block's
+own extraction, "schematic" the cell's xschem netlist, and "model" the loop model fitted at that
+corner to the same netlists' block decks. The corners are typical (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, 0 C, high capacitors and resistors) and fast (ff, 1.32 V, 70 C, low capacitors and
+resistors).
 
 | Figure | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
-| Density error over 128 cycles, % of full scale, at +0.25 and -0.40 pF | at most 1.5 | 0.015, 0.60 | 0.13, 0.25 | 0.37, 0.18 | schematic |
-| Wake-up from en, us, at +0.25 and -0.40 pF | at most 3 | 1.50, 0.50 | 0.50, 0.50 | 0.50, 0.50 | schematic |
-| Active power, uW | at most 150 at typical | 73.1 | 62.6 | 85.1 | schematic |
-| Residual after calibration from +1.5 and -1.7 pF, fF | at most 40 | 1.34, 13.0 | 7.72, 14.6 | 6.46, 8.63 | schematic |
-| The same over four mismatch samples, fF | at most 40 | 0.77 to 17.3 | | | schematic |
-| Powered-down current, vdda and reference, nA | at most 500 at fast | | | 158 | schematic |
-| OTA DC gain, lowest over the swing, dB | at least 60 | 72.8 | 71.1 | 73.2 | schematic |
-| OTA DC gain, dB | at least 60 | 72.8 | 71.1 | 73.3 | extracted |
-| Charge of a CQ step at the integrator, mV per V | 95.0 to 104.5 | 100.8 | 100.4 | 101.1 | extracted front end and OTA |
+| Density error over 128 cycles, % of full scale, at +0.25 and -0.40 pF | at most 1.5 | 0.80, 0.18 | 0.13, 0.25 | 0.37, 0.18 | extracted core |
+| Wake-up from en, us, at +0.25 and -0.40 pF | at most 3 | 1.50, 0.50 | 1.50, 0.50 | 1.50, 0.50 | extracted core |
+| Active power, uW | at most 150 at typical | 71.6 | 61.3 | 82.9 | extracted core |
+| Residual after calibration from +1.5 and -1.7 pF, fF | at most 40 | 1.42, 12.8 | 7.48, 14.6 | 6.44, 8.42 | extracted core |
+| The same over four mismatch samples, fF | at most 40 | 1.78 to 15.0 | | | extracted core |
+| Powered-down current, vdda and reference, nA | at most 500 at fast | | | 147 | extracted core |
+| OTA DC gain, lowest over the swing, dB | at least 60 | 72.8 | 71.1 | 73.3 | extracted |
+| Charge of a CQ step at the integrator, mV per V | 95.0 to 104.5 | 100.01 | 99.66 | 100.23 | extracted front end and OTA |
 | Comparator decision time, ns | at most 5 | 1.90 | 2.77 | 1.40 | extracted |
-| OTA phase margin, deg, phase 1 and phase 2 | at least 60 | 82.7, 83.1 | 82.5, 82.9 | 82.0, 82.4 | schematic |
-| Gain-boost loop phase margin, deg | at least 60 | 76.1, 77.2 | 76.6, 77.9 | 75.7, 76.9 | schematic |
-| Resolution, rms over a swept input, sinc2 over 256 cycles, fF | at most 1.0 | 0.169 | 0.222 | 0.148 | model |
-| its noise part, fF (an estimate from .noise) | | 0.029 | 0.119 | 0.055 | model |
-| The same over the full +/- 0.5 pF, fF | | 0.87 | 0.22 | 8.74 | model |
+| OTA phase margin, deg, phase 1 and phase 2 | at least 60 | 77.1, 78.0 | 76.9, 77.8 | 76.1, 77.0 | extracted OTA and front end |
+| Gain-boost loop phase margin, deg | at least 60 | 78.7, 79.9 | 77.5, 79.0 | 79.2, 80.3 | extracted OTA and front end |
+| Non-overlap of p1 and p2, ns | at least 2 | 3.63 | 4.94 | 2.88 | schematic |
+| Resolution, rms over a swept input, sinc2 over 256 cycles, fF | at most 1.0 | 0.173 | 0.209 | 0.152 | model |
+| its noise part, fF (an estimate from .noise) | | 0 | 0.116 | 0.056 | model |
+| The same over the full +/- 0.5 pF, fF | | 0.88 | 0.21 | 8.74 | model |
 | Leakage of the integrator, % a cycle | at most 0.5 | 0.040 | 0.046 | 0.039 | model |
-| Model against transistors, % of full scale, at +0.25 and -0.40 pF | at most 1.0 | 0, 0.78 | 0.78, 0.78 | 0.78, 0.78 | model and schematic |
+| Model against transistors, % of full scale, at +0.25 and -0.40 pF | at most 1.0 | 0.78, 0 | 0.78, 0.78 | 0.78, 0.78 | model and extracted core |
 
 The resolution's sweep takes 201 inputs across +/- min(0.5 pF, 0.95 CQ) with the trim left at a
 residual of about +0.3 and -0.3 of a unit, and reads each with the host's sinc2 after 32 cycles
 to settle. Its noise part is the quadrature difference of the same sweep with and without the
-noise charges. ngspice has no periodic noise analysis, so those charges are estimates from
+noise charges, and reads 0 where the sweep with noise comes out no wider than the one without
+(at typical, 0.173 against 0.178 fF). ngspice has no periodic noise analysis, so those charges are estimates from
 `.noise` of each phase's operating point, integrated from 100 kHz to 10 GHz. The model and
 transistor densities are counts of 128 bits, so their agreement moves in steps of 0.78 %.
 
@@ -117,9 +120,9 @@ worst slacks with a 5 % derate are 98.5 ns setup and 0.397 ns hold at the slow L
 and 99.3 ns and 0.133 ns at the fast one, with en, cal and rst_n timed from the falling clock edge
 at which the host moves them.
 
-Not yet covered: the converter rows run on the schematics, not on the extracted core, and the
-phase generator and DAC are not drawn. doc/design_notes.md and the list in signoff/pending say
-why.
+Not yet covered: the phase generator and the DAC are not drawn, so the converter rows simulate
+their schematics beside the extracted core. doc/design_notes.md and the list in signoff/pending
+say what else is open.
 
 ## What 1.2 V and MIM capacitors changed
 
@@ -139,7 +142,7 @@ Sabel keeps the loop, CQ, the unit, the clock and the filter. What the move chan
 | Offset correction | -2 to +2 pF, 31.25 fF | -2.00 to +1.97 pF, 31.25 fF at typical | two's complement code of 7 bits; moves with the capacitor corner (table above) |
 | Resolution | 0.49 fF, from a measured SNR | 0.15 to 0.22 fF rms over the corners, from the model | the model's figure is the rms deviation of static sinc2 readings from their line, with the noise as an estimate from .noise, not a measured SNR |
 | Area | 0.048 mm2, whole active circuit | 0.034 mm2 for the drawn front end, OTA and comparator, and 0.017 mm2 for the routed logic | the DAC and the phase generator are not drawn yet |
-| Current in power-down | not given | 158 nA at the fast corner, 70 C (schematics) | the IP powers down between readings |
+| Current in power-down | not given | 147 nA at the fast corner, 70 C (extracted core) | the IP powers down between readings |
 
 The 2.75 times smaller charge is why the integrator gets the larger CI, the OTA a gain boost
 (about 73 dB against the 60 dB row) and the comparator a sampled input with a 150 fF hold

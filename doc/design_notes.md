@@ -594,6 +594,16 @@ two edges (the strobe's fall after the falling edge).
   clock inverter and the phase generator behind it. The host's clock ramps are now broken into
   0.25 ns segments, whose corners are breakpoints, so no step inside a ramp is longer than
   0.25 ns. Both fast calibrations then ran (6.43 and 8.42 fF).
+- **A stop in CI, rerun.** In the `.ci/run` of 2a282e6, the third mismatch sample of the typical
+  calibration from +1.5 pF stopped at 51.0126 us and ran through on its rerun with a 2 ns
+  maximum step (residual 1.92 fF). We ran its deck again with the 10 ns step under the
+  trap library above, and the first invalid operation is in psp103.osdi, in the attempt from
+  51.0126 us that ended at 51.01287 us, so the stop is reproducible. That is a step of 0.27 ns, 12.6 ns
+  after the falling clock edge, which is 0.7 ns after the strobe's fall has begun, while the
+  comparator resets. So a long step is not the cause here. We think that a node of the reset
+  moves so fast that Newton's first iterate from the last solution overshoots, and the kit's
+  PSP has no limiting to pull it back, but we did not find the node, and the stop is not
+  mended. It stands in signoff/pending as `converter_stop_comparator_reset`.
 - **Settings side by side.** The first 30 us of the typical conversion from -0.4 pF, extracted
   core, reltol 1e-3, 10 ns maximum step (decks copied from the run folder of `signoff sim` on
   81b4256 with the transient cut to 30 us, four runs at once). The last column compares the
@@ -752,27 +762,21 @@ signoff/pending stays open.
 
 ## CPU time of the last landed run
 
-Each figure below is the time of one ngspice run on one thread in the `.ci/run` of commit 31c772c
-on a clean clone, read from its run folder (deck written to log closed), with up to eight runs
-going at once on this 8-core machine. Schematic netlists, reltol 1e-4, trtol 1, Sparse 1.3.
+The clean-clone `.ci/run` of 2a282e6, with an empty HOME and a copy of shared beside it, passed
+(rc 0) in 33.1 min on this 8-core machine and used 214 min of CPU (user and system time of the
+whole run, from `/usr/bin/time`), against 37.9 min and 235 min for 01f510a. sabel ended SIGNOFF
+OPEN with range_low_capacitance_corner its only failing row, the three planted faults were
+caught, and sabel_fe, sabel_ota and sabel_comp ended SIGNOFF PASS. Each converter run below is
+ngspice's transient analysis time from its run folder, with eight runs going at once:
 
-| Bench | Simulated | Time of one run |
-|---|---|---|
-| conversion (whole converter, each corner and input) | 137 us | 15.7 to 16.1 min |
-| calibration (whole converter, each corner, offset and sample) | 68 us | 7.6 to 8.7 min |
-| power_down (whole converter, fast) | 36 us | 94 s |
-| ota_gain | DC and AC | 2 to 3 s |
-| ota_stability, phase 1 and phase 2 | AC | 1 to 2 s and 5 to 8 s |
+| Bench | Simulated | Runs | CPU of one run | Per simulated us |
+|---|---|---|---|---|
+| conversion (whole converter, each corner and input, with the model's fit after it) | 134 us | 6 | 765 to 837 s | 5.7 to 6.2 s |
+| calibration (each corner, offset and mismatch sample) | 70 us | 14 | 399 to 451 s | 5.7 to 6.4 s |
+| the same, the one run that stopped and was rerun with a 2 ns step | 51 us, then 70 us | 1 | 614 s, then 591 s | |
+| power_down (fast) | 36 us | 1 | 97 s | 2.7 s |
 
-The block benches ran on their own while designing (`signoff sim`, typical): ota_block 113 s,
-comp_block 91 s, phase_block 22 s, fe_block about 7 s. No row uses them, so `signoff run` skips
-them.
-
-The whole converter costs about 7 s per simulated microsecond at about 300 transistors. The
-co-simulated logic alone runs at 0.76 s per simulated microsecond, 90 % of it in the kit cells on
-its outputs. The whole `.ci/run` of 31c772c took 34.5 min of wall time, of which the sign-off run
-took 32.5 min (1951 s for the rows, 100 s for the planted fault), against the aim of 30 min. The 21
-converter runs take about 215 min of run time, so on a 2-core machine the run would take about
-110 min, close to CI's limit of 120 min. The transistor count stays the lever: the phase generator has 92
-transistors, the front end's kit latch and multiplexer 30, and the DAC's kit AND gates 48. Trtol 3
-took four fifths of the time and trtol 7 three quarters (see the stops above).
+With eight runs at once each run costs about a third more than with five (4.1 s per simulated us
+in the side-by-side sitting above), so the CPU that a 2-core machine would spend is lower than
+these figures. The transient analyses of the converter runs add up to 197 of the 214 min. The aims of 30 min on 8 cores
+and 150 min of CPU are not met, and `converter_speed` stays in signoff/pending.
