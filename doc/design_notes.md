@@ -220,8 +220,9 @@ end, OTA and comparator were schematics or extractions.
   charge injection onto ci_top; with the OTA the two steps agree within 0.2 %
   (sabel_fe_layout, typical, schematics: +119.80 and -119.82 mV).
 - **caldac_block did not exist.** It now compares each bit's charge with a replica of its
-  capacitor: bits 0 to 6 come out 0.3 to 1.0 % below their replicas (the MIM's voltage
-  coefficient, since the DAC's plates swing the other way), the half unit 0.13 % below, and bit 6
+  capacitor: bits 0 to 6 come out 0.3 to 1.0 % below their replicas (an error of the
+  bench's integration of the summing node's current over fast edges, not of the DAC, as the
+  calibration DAC note below shows), the half unit 0.13 % below, and bit 6
   and the half unit have the sign opposite to bits 0 to 5 (typical, schematic).
 
 ### OTA
