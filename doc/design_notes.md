@@ -563,11 +563,12 @@ KLU and `noopiter`.
   so phase_block takes `noopiter`, as the converter decks do.
 
 The margins, from `signoff sim crossings/sabel_crossings.toml phase_block --corner ... -j 2` on
-the tree of 81b4256 (run folder /tmp/ph/pbx_final, schematic), in ns and nA; the rows hold the
+the tree of 81b4256 (schematic of the cell), in ns and nA; the rows hold the
 non-overlap to 2 ns, the switch-to-plate time to 1 ns, the sampling switch to 0.5 ns ahead of
 the strobe and the settling to 20 ns at the three corners:
 
 | Corner | Non-overlap | Switch to plate | samp to strobe | strobe to p2 | Settle after a clk edge | First phase errors | en-low errors | Current with en low, nA |
+|---|---|---|---|---|---|---|---|---|
 | typical | 3.63 | 3.53 | 1.61 | 3.07 | 11.93 | 0 | 0 | 1.42 |
 | slow | 4.94 | 4.81 | 2.18 | 4.11 | 16.38 | 0 | 0 | 0.17 |
 | fast | 2.88 | 2.85 | 1.26 | 2.64 | 9.71 | 0 | 0 | 21.55 |
@@ -597,10 +598,10 @@ two edges (the strobe's fall after the falling edge).
   0.25 ns. Both fast calibrations then ran (6.43 and 8.42 fF).
 - **A stop in CI, rerun.** In the `.ci/run` of 2a282e6, the third mismatch sample of the typical
   calibration from +1.5 pF stopped at 51.0126 us and ran through on its rerun with a 2 ns
-  maximum step (residual 1.92 fF). We ran its deck again with the 10 ns step under the
-  trap library above, and the first invalid operation is in psp103.osdi, in the attempt from
-  51.0126 us that ended at 51.01287 us, so the stop is reproducible. That is a step of 0.27 ns, 12.6 ns
-  after the falling clock edge, which is 0.7 ns after the strobe's fall has begun, while the
+  maximum step (residual 1.92 fF). We ran its deck again with the 10 ns step under the trap
+  library above, and the first invalid operation is in psp103.osdi, in the attempt from
+  51.0126 us that ended at 51.01287 us, so the stop is reproducible. That is a step of 0.27 ns,
+  12.6 ns after the falling clock edge, which is 0.7 ns after the strobe's fall has begun, while the
   comparator resets. So a long step is not the cause here. We think that a node of the reset
   moves so fast that Newton's first iterate from the last solution overshoots, and the kit's
   PSP has no limiting to pull it back, but we did not find the node, and the stop is not
