@@ -782,3 +782,9 @@ With eight runs at once each run costs about a third more than with five (4.1 s 
 in the side-by-side sitting above), so the CPU that a 2-core machine would spend is lower than
 these figures. The transient analyses of the converter runs add up to 197 of the 214 min. The aims of 30 min on 8 cores
 and 150 min of CPU are not met, and `converter_speed` stays in signoff/pending.
+
+To see what a 2-core machine does, the same `.ci/run` was made on a clean clone of d1c6b15
+(documents changed only) under `taskset -c 0,1`, so that signoff ran two jobs at once. It passed
+(rc 0, the same verdicts) in 89.7 min of wall time and 177 min of CPU, inside CI's 120 min. Its
+conversions took 639 to 738 s each and its calibrations 326 to 430 s, and the same mismatch
+sample stopped at the same time and ran through on its rerun.
