@@ -1,6 +1,6 @@
 # Test cases
 
-Every file here is written by the project. The `post_*` folders come from `python3 tests/synthetic.py`, which builds piecewise-linear waveforms with answers that can be worked out by hand and writes them in the layout of ngspice's `wrdata` (with `wr_singlescale` and `wr_vecnames`). Each folder holds a `run.log` and a `waves.txt` as a signoff run folder would.
+Every file here is written by the project. The `post_*` folders come from `python3 tests/synthetic.py`, which builds piecewise-linear waveforms whose answers follow from their construction in a few lines of arithmetic, and writes them in the layout of ngspice's `wrdata` (with `wr_singlescale` and `wr_vecnames`). Each folder holds a `run.log` and a `waves.txt` as a signoff run folder would.
 
 | Case | Contents | Expected result |
 |---|---|---|
@@ -11,7 +11,7 @@ Every file here is written by the project. The `post_*` folders come from `pytho
 
 `ctrl_cosim.spice` runs `sabel_ctrl_cosim` alone at the typical corner for 73 us. The host signals and a fixed comparator pattern come through kit inverters from 200 Ohm sources. The pattern makes the search decide 1 0 1 1 0 0 1, so the trial codes of the seven steps are 0, 32, 16, 24, 28, 26 and 25, and the kept code is 25. After the search en is low from 66 us to 70 us. `tests/test_ctrl_cosim.py` runs it and checks the outputs at the kit inverters on the lines into the analog blocks and at the bridge for dout, busy and trim.
 
-The `flow_reports` folders each hold the four reports that `python/sabel/flow_report.py` reads from a run of `flow/run.sh`, written by hand in the flow's layout: the router's violation list `5_route_drc.rpt`, its metrics `5_2_route.json`, the corner report `6_finish_corners.rpt` and the final metrics `6_report.json`. `tests/test_flow_report.py` also makes edited copies of them.
+The `flow_reports` folders each hold the four reports that `python/sabel/flow_report.py` reads from a run of `flow/run.sh`, composed as short text files in the flow's layout, with only the lines that the reader parses (the commit that added them, 85a038a, does not record more of how they were made): the router's violation list `5_route_drc.rpt`, its metrics `5_2_route.json`, the corner report `6_finish_corners.rpt` and the final metrics `6_report.json`. `tests/test_flow_report.py` also makes edited copies of them.
 
 | Case | Contents | Expected result |
 |---|---|---|
