@@ -1,10 +1,13 @@
 Design review of the Sabel plan
 ===============================
 
-The plan was reviewed before any circuit was drawn. Each case below was worked through the plan by
-hand or with short Python models of the ideal loop; none was found by simulation. The fix is now part of
-the plan and of the circuits, and the last column names the test or run that covers it. Where that test
-is not built yet, the column says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn. The cases of the first two sections come from
+that review (Design review of the Sabel plan, first section), which states that they were worked
+from the plan's figures and with short Python models of the ideal loop, not with circuit
+simulations. The later sections come from reviews of the built tree, which read its files and ran
+the simulations named in each row. The fix is now part of the plan and of the circuits, and the
+last column names the test or run that covers it. Where that test is not built yet, the column says
+so, and the item stands in the pending list.
 
 First review
 ------------
@@ -77,7 +80,7 @@ First review
      - blocks the CI aim
      - Time one converter cycle first; the calibration bench reads the residual from the integrator
        within the search; RC delays cut the device count.
-     - CPU times in doc/design_notes.md.
+     - CPU times in the design notes (section CPU time, before and after).
    * - 8
      - The gain row's fixed window of vcom +/- 0.3 V did not match the real swing at either extreme
        corner.
@@ -90,13 +93,13 @@ First review
      - blocks the specified range at the low-capacitance corner
      - The datasheet states the ranges per corner; a wide-range mode comes after the specification
        is built.
-     - The project's own row ``range_low_capacitance_corner`` in ``signoff/pending``; the
-       model bench's full-range figure comes with the model (pending).
+     - The model bench's full-range figure (``resolution_full_ff``) at every corner; the row
+       ``range_low_capacitance_corner`` stays in the pending list until the wide-range mode.
    * - 10
      - Finite gain makes the integrator leak by Cp/(A*CI) a cycle, left out of the resolution budget.
      - costs margin of the resolution rows
      - Resolution is the deviation from the best-fit line; gain of 66 dB at the worst corner.
-     - ota_gain row now; the model bench with the fitted leakage comes later (pending).
+     - ota_gain row, and the ``loop_leakage`` row on the model bench's fitted leakage.
    * - 11
      - The calibration budget left out the OTA's offset, which the comparator sees after the reset.
      - cosmetic
@@ -132,8 +135,8 @@ Second review
      - blocks the full range with a trimmed offset
      - A wide-range CQ, sized for +/- 0.5 pF plus 40 fF at the low-capacitance corner, with the
        integrator swing to match. Not built yet.
-     - The project's row ``range_trimmed_full_scale`` in ``signoff/pending``, to sweep
-       +/- 0.5 pF with that residual of both signs.
+     - The ``range_trimmed_full_scale`` row: the model bench sweeps +/- 0.5 pF after trims that
+       leave a residual of each sign.
 
 Review of the first cut
 -----------------------
@@ -194,8 +197,9 @@ measurement code beside it. Each repair below has its test or run.
      - cosmetic
      - The diagram is complete. p1d and p1d_n still drive only their wire loads: removing their
        buffers, together with gate-capacitor delays, made the converter stop with "timestep too
-       small" (doc/design_notes.md), so the phase generator stays as it landed.
-     - phase_block at every corner; p1d stays open in ``signoff/pending``.
+       small" (design notes, section Simulator stops), so the phase generator
+       stayed as it landed then. The phase generator of finding 24 has no p1d.
+     - phase_block at every corner.
    * - 19
      - .ci/run never exported PDK_ROOT, and ``make signoff`` with no configuration exited 0.
      - a check that cannot run passes
@@ -243,7 +247,7 @@ Review of the drawn core
 
 The landed tree with the drawn front end, OTA and comparator was read as a design review, with
 whole-converter runs on the three extractions beside it. The repairs of its first two findings
-are below; the others are open in ``signoff/pending`` or wait for the next repairs.
+are below; the others are open in the pending list or wait for the next repairs.
 
 .. list-table::
    :header-rows: 1

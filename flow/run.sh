@@ -3,7 +3,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+[ -n "${FLOW_HOME:-}" ] || { echo "missing: FLOW_HOME is not set" >&2; exit 1; }
 WORK="$PWD/build/flow"
 for tool in openroad yosys klayout; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }

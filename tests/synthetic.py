@@ -1,6 +1,6 @@
 """Synthetic converter waveforms with known answers for the measurement tests.
 
-Run as a script to write the post-processing cases in tests/cases.
+Run as a script to write the post-processing cases and the flow's power reports in tests/cases.
 """
 
 from pathlib import Path
@@ -243,5 +243,39 @@ def write_cases(folder):
             "cdiff_pf = 5.000000e-02", "cdiff_pf = 5.0e-02pF"))
 
 
+def power_table(groups):
+    """Lines of one corner's table in OpenSTA's report_power layout, from (group, internal,
+    switching, leakage) rows in W, with the totals and shares that follow from them."""
+    grand = sum(sum(parts) for _, *parts in groups)
+    rule = "-" * 64
+    lines = ["Group                  Internal  Switching    Leakage      Total",
+             "                          Power      Power      Power      Power (Watts)", rule]
+    for name, *parts in groups:
+        lines.append(f"{name:<20}" + "".join(f"{part:11.4e}" for part in parts)
+                     + f"{sum(parts):11.4e}{100 * sum(parts) / grand:6.1f}%")
+    columns = [sum(group[index] for group in groups) for index in (1, 2, 3)]
+    lines += [rule, f"{'Total':<20}" + "".join(f"{part:11.4e}" for part in columns)
+              + f"{grand:11.4e}{100.0:6.1f}%",
+              f"{'':<20}" + "".join(f"{100 * part / grand:{width}.1f}%"
+                                    for part, width in zip(columns, (9, 10, 10)))]
+    return lines
+
+
+def write_power_reports(folder):
+    """6_finish_power.rpt of each flow case: 2.1 uW at slow and 3.0 uW at fast."""
+    corners = {
+        "slow": [("Sequential", 1.2e-6, 0.1e-6, 0.1e-6), ("Combinational", 0.1e-6, 0.1e-6, 0.1e-6),
+                 ("Clock", 0.2e-6, 0.2e-6, 0.0), ("Macro", 0.0, 0.0, 0.0), ("Pad", 0.0, 0.0, 0.0)],
+        "fast": [("Sequential", 1.8e-6, 0.2e-6, 0.0), ("Combinational", 0.1e-6, 0.1e-6, 0.0),
+                 ("Clock", 0.4e-6, 0.3e-6, 0.1e-6), ("Macro", 0.0, 0.0, 0.0), ("Pad", 0.0, 0.0, 0.0)],
+    }
+    lines = []
+    for corner, groups in corners.items():
+        lines += ["", "=" * 74, f"corner {corner} power", "-" * 74] + power_table(groups)
+    for case in ("clean", "violations", "garbled"):
+        (folder / "flow_reports" / case / "6_finish_power.rpt").write_text("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     write_cases(Path(__file__).parent / "cases")
+    write_power_reports(Path(__file__).parent / "cases")

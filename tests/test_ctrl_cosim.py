@@ -60,8 +60,8 @@ def cosim(tmp_path_factory):
     assert run.returncode == 0, f"ngspice exited with {run.returncode}:\n{log[-3000:]}"
     problem = re.search(r"(?i)error|fatal|unable to open|mismatched|too small", log)
     assert not problem, f"ngspice reported '{problem and problem.group(0)}':\n{log[-3000:]}"
-    analysis = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
-    assert analysis, "ngspice did not report its analysis time"
+    assert re.search(r"Total analysis time \(seconds\) = [\d.]+", log), \
+        "ngspice did not finish its analysis"
 
     names = ["v(clk)", "v(bit)", "v(en)", "v(dout)", "v(busy)", "v(half_n)", "v(int_rst)",
              "v(cq_en)"] + [f"v(trim{bit})" for bit in range(7)] + \
@@ -73,7 +73,6 @@ def cosim(tmp_path_factory):
         waves[f"v({name})"] = SUPPLY - waves[f"v({name}_n)"]
 
     assert waves["time"][-1] > (SIMULATED_US - 0.01) * 1e-6, "the transient stopped early"
-    waves["cpu_per_us"] = float(analysis.group(1)) / SIMULATED_US
     return waves
 
 
@@ -177,8 +176,3 @@ def test_outputs_have_real_edges(cosim):
     assert 5e-12 < high - low < 1e-9
     settled = np.interp([3.75e-6, 30e-6], time, busy)
     assert settled[0] > 0.98 * SUPPLY and settled[1] > 0.98 * SUPPLY
-
-
-def test_cpu_cost_is_reported(cosim):
-    print(f"cosim CPU time: {cosim['cpu_per_us']:.3f} s per simulated us")
-    assert cosim["cpu_per_us"] > 0

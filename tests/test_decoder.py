@@ -36,8 +36,21 @@ def test_decodes_delta_sigma_streams(cdiff):
 
 def test_one_output_every_128_bits():
     assert len(decode([0, 1] * 128, CQ)) == 1
-    assert len(decode([0, 1] * 191, CQ)) == 1
     assert len(decode([0, 1] * 192, CQ)) == 2
+    assert len(decode([0, 1] * 64 * 7, CQ)) == 6
+
+
+@pytest.mark.parametrize("length, extra", [(257, 1), (382, 126), (383, 127), (513, 1)])
+def test_rejects_a_part_frame_at_the_end(length, extra):
+    bits = ([0, 1] * 300)[:length]
+    with pytest.raises(BitstreamError, match=f"part frame of {extra};"):
+        decode(bits, CQ)
+
+
+def test_part_frame_check_follows_the_decimation():
+    assert len(decode([0, 1] * 96, CQ, decimation=64)) == 2
+    with pytest.raises(BitstreamError, match="part frame of 32;"):
+        decode([0, 1] * 112, CQ, decimation=64)
 
 
 def test_triangular_weights_over_a_step():

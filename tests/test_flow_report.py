@@ -6,11 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from sabel.flow_report import corner_slacks
+from sabel.flow_report import corner_power, corner_slacks
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "flow_reports"
-REPORT_FILES = ("5_route_drc.rpt", "5_2_route.json", "6_finish_corners.rpt", "6_report.json")
+REPORT_FILES = ("5_route_drc.rpt", "5_2_route.json", "6_finish_corners.rpt", "6_report.json",
+                "6_finish_power.rpt")
 
 
 def read(folder):
@@ -47,6 +48,8 @@ def test_clean_case():
         "slow_hold_slack_ns = 0.39",
         "fast_setup_slack_ns = 299.4",
         "fast_hold_slack_ns = 0.13",
+        "slow_power_uw = 2.1",
+        "fast_power_uw = 3.0",
     ]
 
 
@@ -178,3 +181,58 @@ def test_corner_report_from_another_run_fails(tmp_path):
     folder = copy_case("clean", tmp_path / "case")
     edit(folder / "6_report.json", "298.82", "149.41")
     assert_fails(read(folder), "worst setup slack of the corners is 298.82 ns")
+
+
+# Power at the converter's activity
+
+def swapped_power_corners(text):
+    """The power report with the fast corner's table ahead of the slow one's."""
+    marker = "\n" + "=" * 74 + "\ncorner fast power"
+    slow, fast = text.split(marker)
+    return marker.lstrip("\n") + fast.rstrip("\n") + "\n" + slow
+
+
+def test_power_of_each_corner_in_either_order(tmp_path):
+    forward = CASES / "clean" / "6_finish_power.rpt"
+    changed = tmp_path / "6_finish_power.rpt"
+    changed.write_text(swapped_power_corners(forward.read_text()))
+    assert changed.read_text().index("corner fast") < changed.read_text().index("corner slow")
+    for path in (forward, changed):
+        assert corner_power(path) == pytest.approx({"slow": 2.1e-6, "fast": 3.0e-6}, rel=1e-9)
+
+
+def test_power_total_that_is_not_the_sum_of_its_groups_fails(tmp_path):
+    folder = copy_case("clean", tmp_path / "case")
+    edit(folder / "6_finish_power.rpt",
+         "Total                1.5000e-06 4.0000e-07 2.0000e-07 2.1000e-06",
+         "Total                3.0000e-06 8.0000e-07 4.0000e-07 4.2000e-06")
+    assert_fails(read(folder), "total 4.2e-06 is not the sum of the groups")
+
+
+def test_power_group_total_that_is_not_the_sum_of_its_parts_fails(tmp_path):
+    folder = copy_case("clean", tmp_path / "case")
+    edit(folder / "6_finish_power.rpt", "1.0000e-07 3.0000e-07  14.3%", "1.0000e-07 6.0000e-07  14.3%")
+    assert_fails(read(folder), "total 6e-07 is not the sum of its parts")
+
+
+def test_power_report_without_a_corner_fails(tmp_path):
+    folder = copy_case("clean", tmp_path / "case")
+    path = folder / "6_finish_power.rpt"
+    text = path.read_text()
+    path.write_text(text[:text.index("\n" + "=" * 74 + "\ncorner fast power")] + "\n")
+    assert_fails(read(folder), "no total power for fast")
+
+
+def test_power_report_cut_before_its_total_fails(tmp_path):
+    folder = copy_case("clean", tmp_path / "case")
+    path = folder / "6_finish_power.rpt"
+    text = path.read_text()
+    path.write_text(text[:text.rindex("Total ")])
+    assert_fails(read(folder), "no total power for fast")
+
+
+def test_unknown_line_in_the_power_report_fails(tmp_path):
+    folder = copy_case("clean", tmp_path / "case")
+    edit(folder / "6_finish_power.rpt", "Clock                2.0000e-07",
+         "Clock                n/a\nClock                2.0000e-07")
+    assert_fails(read(folder), "unexpected line 'Clock                n/a'")

@@ -14,7 +14,7 @@ from sabel.ota_stability import (BenchError, booster_copy, checked_devices, figu
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ota_stability"
 SCHEMATIC = ROOT / "build" / "xschem" / "sabel_ota.spice"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+PDK = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 
 
 def schematic_netlist():
@@ -134,6 +134,7 @@ def test_positive_feedback_gives_no_margin(tmp_path):
 
 @pytest.mark.parametrize("order", [("xsat", "xlin"), ("xlin", "xsat")])
 def test_saturation_check_names_the_worst_device_in_either_order(tmp_path, order):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     osdi = PDK / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
     assert osdi.is_file(), f"{osdi} is missing"
     circuit = ("Two kit nmos in one subcircuit, one saturated and one in triode\n"

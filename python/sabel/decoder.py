@@ -35,13 +35,20 @@ def _check_bitstream(bits, decimation):
     if len(array) < 2 * decimation:
         raise BitstreamError(
             f"{len(array)} bits, fewer than the {2 * decimation} that one sinc2 output needs")
+
+    # A part frame at the end would be dropped without a word, so it is refused
+    extra = (len(array) - 2 * decimation) % decimation
+    if extra:
+        raise BitstreamError(
+            f"{len(array)} bits end with a part frame of {extra}; a stream of "
+            f"{2 * decimation} + k*{decimation} bits is needed")
     return array
 
 
 def sinc2_density(bits, decimation=DECIMATION):
     """Ones density from a sinc2 decimator, one output every M bits.
 
-    Output k is taken over bits k*M to k*M + 2M - 1.
+    Output k is taken over bits k*M to k*M + 2M - 1. The stream must hold 2M + k*M bits.
     """
     array = _check_bitstream(bits, decimation)
     weights = sinc2_weights(decimation)

@@ -1,4 +1,4 @@
-"""Routing violations and corner slacks of sabel_ctrl from the ORFS flow's own reports."""
+"""Routing violations, corner slacks and power of sabel_ctrl from the ORFS flow's own reports."""
 
 import json
 import math
@@ -13,6 +13,7 @@ LOGS = Path("build/flow/logs") / FLOW_PATH
 DRC_REPORT = "5_route_drc.rpt"
 ROUTE_METRICS = "5_2_route.json"
 CORNER_REPORT = "6_finish_corners.rpt"
+POWER_REPORT = "6_finish_power.rpt"
 FINAL_METRICS = "6_report.json"
 
 CORNERS = ("slow", "fast")
@@ -28,6 +29,13 @@ HEADERS = ("Required Actual", "Endpoint Delay Delay Slack")
 NUMBER = r"-?\d+\.\d+"
 ROW = re.compile(rf"^(?P<endpoint>\S+) \((?P<kind>[^()]+)\)\s+(?P<required>{NUMBER})\s+"
                  rf"(?P<actual>{NUMBER})\s+(?P<slack>{NUMBER}) \((?P<state>MET|VIOLATED)\)$")
+POWER_SECTION = re.compile(r"^corner (\w+) power$")
+POWER_HEADERS = ("Group Internal Switching Leakage Total", "Power Power Power Power (Watts)")
+POWER_ROW = re.compile(rf"^(?P<group>[A-Z][a-z]+)\s+(?P<internal>{NUMBER}(?:e[-+]\d+)?)\s+"
+                       rf"(?P<switching>{NUMBER}(?:e[-+]\d+)?)\s+(?P<leakage>{NUMBER}(?:e[-+]\d+)?)\s+"
+                       rf"(?P<total>{NUMBER}(?:e[-+]\d+)?)\s+(?P<share>{NUMBER})%$")
+POWER_SHARES = re.compile(rf"^{NUMBER}%\s+{NUMBER}%\s+{NUMBER}%$")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
 VIOLATION = re.compile(r"^violation type: \S.*$")
 VIOLATION_DETAIL = re.compile(r"^\t(srcs: .*|bbox = \(.*\) - \(.*\) on Layer \S+)$")
 
@@ -123,6 +131,58 @@ def row_slack(match, check, where):
     return slack
 
 
+def corner_power(path):
+    """{corner: total power in W} of the power report at the converter's activity.
+
+    Each corner's total must be the sum of its groups, and each group's total the sum of its
+    internal, switching and leakage parts, to the report's four digits.
+    """
+    totals = {}
+    section = groups = None
+    for number, raw in enumerate(read_text(path).splitlines(), 1):
+        line = raw.strip()
+        where = f"{path}:{number}"
+        if not line or RULE.match(line) or POWER_SHARES.match(line):
+            continue
+        if match := POWER_SECTION.match(line):
+            section = match.group(1)
+            if section not in CORNERS:
+                raise FlowReportError(f"{where}: unknown section {line!r}")
+            if section in totals:
+                raise FlowReportError(f"{where}: section {line!r} appears twice")
+            totals[section] = None
+            groups = {}
+        elif " ".join(line.split()) in POWER_HEADERS:
+            if section is None:
+                raise FlowReportError(f"{where}: table header outside a corner")
+        elif match := POWER_ROW.match(line):
+            if section is None:
+                raise FlowReportError(f"{where}: power row outside a corner")
+            parts = [float(match.group(name)) for name in ("internal", "switching", "leakage")]
+            total = float(match.group("total"))
+            if not math.isclose(sum(parts), total, rel_tol=2e-3, abs_tol=1e-12):
+                raise FlowReportError(f"{where}: total {total} is not the sum of its parts")
+            name = match.group("group")
+            if name == "Total":
+                if set(groups) != set(POWER_GROUPS):
+                    raise FlowReportError(f"{where}: total before the groups "
+                                          f"{', '.join(POWER_GROUPS)}")
+                if not math.isclose(sum(groups.values()), total, rel_tol=2e-3, abs_tol=1e-12):
+                    raise FlowReportError(f"{where}: total {total} is not the sum of the groups")
+                totals[section] = total
+                section = None
+            elif name in POWER_GROUPS and name not in groups:
+                groups[name] = total
+            else:
+                raise FlowReportError(f"{where}: unexpected group {name!r}")
+        else:
+            raise FlowReportError(f"{where}: unexpected line {line!r}")
+    missing = [corner for corner in CORNERS if totals.get(corner) is None]
+    if missing:
+        raise FlowReportError(f"{path}: no total power for {', '.join(missing)}")
+    return totals
+
+
 def check_against_flow(slacks, metrics_path):
     """The worst of both corners must be the final report's own worst slack."""
     for check, key in (("setup", "finish__timing__setup__ws"), ("hold", "finish__timing__hold__ws")):
@@ -138,10 +198,13 @@ def figures(reports=REPORTS, logs=LOGS):
     violations = route_violations(reports / DRC_REPORT, logs / ROUTE_METRICS)
     slacks = corner_slacks(reports / CORNER_REPORT)
     check_against_flow(slacks, logs / FINAL_METRICS)
+    power = corner_power(reports / POWER_REPORT)
     found = [("violations", violations)]
     for corner in CORNERS:
         for check in CHECKS:
             found.append((f"{corner}_{check}_slack_ns", slacks[(corner, check)]))
+    for corner in CORNERS:
+        found.append((f"{corner}_power_uw", round(power[corner] * 1e6, 6)))
     return found
 
 

@@ -11,8 +11,10 @@ HEIGHT = 700
 
 
 def render(gds, png):
-    layers = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / \
-        "klayout" / "tech" / "sg13g2.lyp"
+    if not os.environ.get("PDK_ROOT"):
+        raise FileNotFoundError("PDK_ROOT is not set")
+    layers = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / \
+        "sg13g2.lyp"
     if not Path(gds).is_file():
         raise FileNotFoundError(f"{gds}: layout not found")
     if not layers.is_file():

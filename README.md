@@ -103,7 +103,7 @@ signoff/pending).
 ## Flow of the calibration logic
 
 The calibration logic is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
-/opt/orfs/flow, platform ihp-sg13g2) by `make flow`, which runs `flow/run.sh` into build/flow and
+`$FLOW_HOME`, platform ihp-sg13g2) by `make flow`, which runs `flow/run.sh` into build/flow and
 then `python3 -m sabel.flow_report`. The flow synthesises rtl/sabel_ctrl.sv with Yosys (read_slang),
 places it at 30 % utilisation, builds the clock tree, routes, adds fillers and extracts the
 parasitics for its final report. The constraints (flow/sabel_ctrl/constraint.sdc) give clk its
@@ -130,7 +130,7 @@ and gave the same figures.
 
 The routed block is 130 um square with 196 cells besides the fillers (28 flip-flops, 6 clock buffers and 39 buffers
 and delay cells from timing repair) at 35 % utilisation of its core. The KLayout deck of the
-flow (`make -C /opt/orfs/flow DESIGN_CONFIG=$PWD/flow/sabel_ctrl/config.mk WORK_HOME=$PWD/build/flow drc`),
+flow (`make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/sabel_ctrl/config.mk WORK_HOME=$PWD/build/flow drc`),
 run once on the result of the first run, flagged 15 items, every one a density rule over the whole block
 (active, gate poly, Metal1 to Metal5, TopMetal1 and TopMetal2, with and without fill), and none a
 width, spacing or enclosure rule. That run is not part of `make flow` or of the rows.
@@ -241,6 +241,6 @@ doc/design_review.rst:
 | `make model_params` | model/sabel_loop_typical.svh, the parameters of `make reading`, from the model bench's fit at typical |
 
 Tools: xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys (read_slang), OpenROAD with
-OpenROAD-flow-scripts under /opt/orfs/flow, KLayout, Magic, KLayout's Python module (`$PYTHON_EXE`), ImageMagick for the schematic pictures, Python 3 with NumPy and pytest (and Matplotlib 3.10.8 for `make plots`, which CI does not run), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic, KLayout's Python module (`$PYTHON_EXE`), ImageMagick for the schematic pictures, Python 3 with NumPy and pytest (and Matplotlib 3.10.8 for `make plots`, which CI does not run), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
 last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which `make test` prints.

@@ -137,7 +137,7 @@ gaps in what the flow reports were met while building its reader.
 
 The figures in this section come from `signoff sim signoff/sabel.toml model` at the three
 corners on the working tree of this change, with the model fitted to the schematics, and from
-runs of the model and the logic in Icarus in /tmp.
+runs of the model and the logic in Icarus, in a folder outside the repository.
 
 ### Loop model
 
@@ -172,7 +172,7 @@ runs of the model and the logic in Icarus in /tmp.
   line that starts with ERROR.
 - **Poly resistors make noise in .noise.** One rppd of w = 0.5 um and l = 170 um (173 kOhm at
   typical, from its operating point) gave 2.396 uV over 1 to 3 kHz in `.noise`, against 2.39 uV
-  from 4kTR. Checked once, at typical, in /tmp.
+  from 4kTR. Checked once, at typical, outside the repository.
 
 ### Calibration logic
 
@@ -459,7 +459,7 @@ within 1.3 degrees of the phase-1 ones in the table.
   slow run past its stop. trtol 2, 3 and 7 stopped sooner at the slow corner (with trtol 2, 1 of
   8 runs to 21.6 us).
 - **One change at a time into the landed converter** (typical, +0.25 pF, 137 us, schematics of
-  the last landed commit f3af4a3 with one piece swapped in, each run once, in /tmp outside CI):
+  the last landed commit f3af4a3 with one piece swapped in, each run once, outside the repository and outside CI):
   the new phase generator alone stopped at 31.0 us; the comparator without its wire loads, the
   logic with the check step, and reltol 1e-3 each ran all 137 us. The run with the extracted
   front end and OTA was stopped unfinished to free the machine. With the landed phase generator
@@ -476,7 +476,7 @@ within 1.3 degrees of the phase-1 ones in the table.
 
 ### Cause of the simulator stops
 
-The runs below were made in /tmp outside CI on the tree of aa9bcb1, with the front end, OTA and
+The runs below were made outside the repository and outside CI on the tree of aa9bcb1, with the front end, OTA and
 comparator extracted (the layout keys of 6218087 added to signoff/sabel.toml), reltol 1e-3 and
 `noopiter` (see the operating point below). Each stop is reproducible: the same deck run again
 stopped at the same time.
