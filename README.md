@@ -129,11 +129,13 @@ and gave the same figures.
 | slack_fast_hold, ns | at least 0 | 0.133 | between registers of the sequencer |
 
 The routed block is 130 um square with 196 cells besides the fillers (28 flip-flops, 6 clock buffers and 39 buffers
-and delay cells from timing repair) at 35 % utilisation of its core. The KLayout deck of the
-flow (`make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/sabel_ctrl/config.mk WORK_HOME=$PWD/build/flow drc`),
-run once on the result of the first run, flagged 15 items, every one a density rule over the whole block
-(active, gate poly, Metal1 to Metal5, TopMetal1 and TopMetal2, with and without fill), and none a
-width, spacing or enclosure rule. That run is not part of `make flow` or of the rows.
+and delay cells from timing repair) at 35 % utilisation of its core. The flow's KLayout deck
+(`make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/sabel_ctrl/config.mk WORK_HOME=$PWD/build/flow drc`),
+run on the result of `make flow` at 96e04f0, flags 15 items, every one a minimum-density rule over
+the whole block (active, gate poly, Metal1 to Metal5, TopMetal1 and TopMetal2, with and without
+fill), and none a width, spacing or enclosure rule. The block carries no fill of its own, so these
+wait for the chip's fill and stand in the pending list (`logic_density`). That run is not part of
+`make flow` or of the rows.
 
 ## How it works
 
