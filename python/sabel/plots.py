@@ -26,14 +26,15 @@ def model_sweep(folder):
     """(inputs in pF, readings in pF per residual sign, residuals in fF) of a model run."""
     folder = Path(folder)
     text = (folder / "sabel_loop_params.svh").read_text()
-    fitted = {name: parameter(text, name) for name in ("CQ", "C_UNIT")}
-    span = min(model_bench.FULL_SCALE_F, 0.95 * fitted["CQ"])
-    offsets = [units * fitted["C_UNIT"] for units in model_bench.OFFSET_UNITS]
-    inputs = model_bench.sweep_inputs(span)
-    trims, streams = model_bench.parse_output((folder / "trimmed.out").read_text(), offsets,
-                                              inputs)
-    readings = [model_bench.readings(group, fitted["CQ"]) for group in streams]
-    residuals = [(offset - trim * fitted["C_UNIT"]) * 1e15 for offset, trim in zip(offsets, trims)]
+    cq, unit = parameter(text, "CQ"), parameter(text, "C_UNIT")
+    sizes = [len(inputs) for inputs in model_bench.input_groups(cq, 0.0).values()]
+    readings, residuals = [], []
+    for sign, units in zip(model_bench.SIGNS, model_bench.OFFSET_UNITS):
+        output = (folder / f"trimmed_{sign}.out").read_text()
+        trim, streams = model_bench.parse_output(output, sizes)
+        readings.append(model_bench.readings(streams[0], cq))
+        residuals.append((units - trim) * unit * 1e15)
+    inputs = model_bench.sweep_inputs(min(model_bench.FULL_SCALE_F, 0.95 * cq))
     return inputs * 1e12, [values * 1e12 for values in readings], residuals
 
 
