@@ -424,6 +424,18 @@ def test_reading_follows_input_and_sign(tmp_path, cdiff):
     assert value == pytest.approx(cdiff, abs=3e-15)
 
 
+def test_reading_names_the_dead_zone_it_is_near():
+    from sabel.model_reading import dead_zone_near
+    assert dead_zone_near(1e-15, 0.5e-12) == "mid"
+    assert dead_zone_near(-9.9e-15, 0.5e-12) == "mid"
+    assert dead_zone_near(10.5e-15, 0.5e-12) is None
+    assert dead_zone_near(-0.245e-12, 0.5e-12) == "quarter"
+    assert dead_zone_near(0.245e-12, 0.5e-12) == "three_quarters"
+    assert dead_zone_near(0.16e-12, 0.5e-12) == "two_thirds"
+    assert dead_zone_near(0.16e-12, 0.25e-12) is None
+    assert dead_zone_near(0.1e-12, 0.5e-12) is None
+
+
 def test_reading_rejects_beyond_full_scale_and_a_bad_file(tmp_path):
     from sabel.model_reading import read
     parameters = tmp_path / "parameters.svh"

@@ -27,10 +27,10 @@ FULL_SCALE_F = 0.5e-12
 OFFSET_UNITS = (48.3, -54.3)
 SIGNS = ("positive", "negative")
 
-# Within about 6 fF of a dead zone the idle pattern slips fewer than twice in the 256 cycles
-# that sinc2 reads (one slip in 2 CQ/dC cycles at mid-scale), so a reading can sit several fF
-# off its line. Further out the slips average down to the sweep's figure. A window of +/- 10 fF
-# holds all of that, and a wider one would dilute the rms with good readings.
+# Within about 6 fF of a dead zone the idle pattern slips fewer than 1.5 times in the 256
+# cycles that sinc2 reads (once in 2 CQ/dC cycles), so a reading can sit several fF off its
+# line. By 10 fF out the readings are back near the sweep's figure. A window of +/- 10 fF holds
+# all of that, and a wider one would only dilute the rms with good readings.
 WINDOW_HALF_F = 10e-15
 WINDOW_STEP_F = 0.125e-15
 WINDOWS = (("mid", Fraction(1, 2)), ("quarter", Fraction(1, 4)), ("third", Fraction(1, 3)),

@@ -54,6 +54,14 @@ def read(cdiff, folder=FOLDER, parameters=PARAMETERS):
     return cq, (2 * density - 1) * cq
 
 
+def dead_zone_near(cdiff, cq):
+    """Name of the model bench's window that holds cdiff, with no trim, or None."""
+    for name, density in model_bench.WINDOWS:
+        if abs(cdiff - (2 * float(density) - 1) * cq) <= model_bench.WINDOW_HALF_F:
+            return name
+    return None
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m sabel.model_reading CDIFF (for example 0.25p)", file=sys.stderr)
@@ -65,6 +73,10 @@ def main(argv):
         return 1
     print(f"input CS - CR    {capacitance(argv[0]) * 1e12:+.5f} pF")
     print(f"sinc2 reading    {value * 1e12:+.5f} pF over 256 cycles (CQ {cq * 1e12:.4f} pF)")
+    near = dead_zone_near(capacitance(argv[0]), cq)
+    if near:
+        print(f"near a dead zone (the model bench's {near} window): one reading here can stick "
+              f"or be off by a few fF, see resolution_{near}_ff and dead_zone_ff")
     print("from the loop model with the parameters of model/sabel_loop_typical.svh, fitted at "
           "typical to the schematics; not a transistor run")
     return 0

@@ -146,6 +146,59 @@ runs of the model and the logic in Icarus in /tmp.
   between the dead zones that a leaky loop locks into near simple ratios. The sweep has 201
   inputs, 4.7 fF apart at typical, and the figures moved little for the landed circuit (0.171 to
   0.169 fF at typical) because its leakage is small.
+- **The 201-point sweep missed the dead zones as well.** Near an input that gives a simple ones
+  density the idle pattern of a first-order loop slips once in 2 CQ/dC cycles (dC away from that
+  input), so within a few fF of it one read of 256 cycles holds no slip or one. The reading then
+  sits exactly on the density or several fF off, and inputs 4.75 fF apart stepped over all of
+  that. The resolution is now the worst of the sweep and of windows of +/- 10 fF in 0.125 fF
+  steps around mid-scale and the densities 1/4, 1/3, 2/3 and 3/4. Each window is centered at
+  (2d - 1) CQ less the trim's residual, with the fitted CQ, and is held to the best-fit line of
+  its own residual sign's sweep. The table gives the figures of `signoff sim signoff/sabel.toml
+  model --corner C -j 1` on 7ef6acc, from the model fitted at each corner to the extracted front
+  end, OTA and comparator with the DAC's schematic.
+
+  | Figure, fF | typical | slow | fast |
+  |---|---|---|---|
+  | resolution_sweep_ff (the sweep alone) | 0.159 | 0.261 | 0.145 |
+  | resolution_mid_ff | 0.565 | 0.699 | 0.522 |
+  | resolution_quarter_ff | 0.239 | 0.264 | 0.230 |
+  | resolution_third_ff | 0.377 | 0.422 | 0.309 |
+  | resolution_two_thirds_ff | 0.358 | 0.471 | 0.312 |
+  | resolution_three_quarters_ff | 0.234 | 0.277 | 0.193 |
+  | resolution_ff (the worst) | 0.565 | 0.699 | 0.522 |
+  | resolution_quiet_ff | 0.552 | 0.664 | 0.460 |
+  | resolution_noise_ff (an estimate from .noise) | 0.120 | 0.220 | 0.248 |
+  | resolution_full_ff | 0.850 | 0.190 | 8.73 |
+  | dead_zone_ff | 2.375 | 3.125 | 2.625 |
+  | dead_zone_quiet_ff | 3.0 | 3.5 | 2.25 |
+  | dead_zone_worst_ff | 3.11 | 3.19 | 2.47 |
+
+  Mid-scale is the worst window at every corner, so the stretch row of 0.5 fF is missed at all
+  three, by the least at fast. It is not the leakage: with the typical fit of 7ef6acc and its
+  gain set to 120 dB (0.0002 % a cycle), the same readings run in Icarus give 0.55 to 0.61 fF
+  over the mid-scale window. The figure belongs to a first-order loop read by sinc2 over 256
+  cycles, and no circuit change brings it under 0.5 fF. The width of the window sets the
+  figure. Over +/- 2 fF of mid-scale the same readings give 1.02 to 1.32 fF rms, and over +/- 5
+  fF 0.71 to 0.94 fF. We take +/- 10 fF because the readings come back to about the sweep's
+  level between 6 and 10 fF out, where one read holds 1.5 to 2.5 slips, and a wider
+  window would only dilute the rms. With 0.25 fF steps the mid-scale figure moved from 0.51 to
+  0.73 fF over three noise seeds at typical, with 0.125 fF steps from 0.57 to 0.60 fF, so the
+  bench takes 0.125 fF.
+- **The dead zone.** Inputs close to mid-scale can read exactly mid-scale (density 1/2 reads 0
+  exactly, and every sinc2 reading is a whole number of 2 CQ/128^2 steps). `dead_zone_ff` is the
+  span from the lowest to the highest input of the mid-scale window that reads mid-scale to
+  within half a step, the wider of the two residual signs, with the model's noise.
+  `dead_zone_quiet_ff` is the same without noise, and `dead_zone_worst_ff` the largest deviation
+  from the line anywhere in that window. A dead zone that reaches the window's edge stops the
+  bench. In the landed circuit the zone is 2.25 to 3.5 fF wide, and the inputs that read zero
+  lie within 1.9 fF of the zero point. So one reading of an input up to 1.9 fF from the zero
+  point can be exactly zero, and one reading within 10 fF can be off by up to 3.2 fF. With the
+  booster on the wrong fold node (the planted fault, on a patched copy of 7ef6acc) the zone
+  grows to 5.1 to 8.6 fF.
+- **Run time.** The windows add 1,610 readings with noise and 1,610 without to the 1,206 of the
+  three sweeps. On 7ef6acc the bench took 89, 71 and 78 s (typical, slow, fast), against 55, 60 and
+  75 s on 0d66c6d. Its Icarus part went from 6 to 9 s to 22 to 33 s, and the rest is the fit's
+  block decks, whose time moved with the machine's load.
 - **The resolution row does not see a broken booster.** The landed circuit reads 0.17, 0.22 and
   0.15 fF at typical, slow and fast against the 1.0 fF row. Slips that we tried on the OTA's
   netlist moved it no further than 0.82 fF (booster input on the wrong fold node: 0.67, 0.82 and
@@ -156,6 +209,9 @@ runs of the model and the logic in Icarus in /tmp.
   model bench with a row of its own, loop_leakage at 0.5 %. The landed circuit leaks 0.040 %,
   0.046 % and 0.039 %, and the booster on the wrong fold node (gain 42 to 46 dB) leaks over 1 %,
   so that slip is the planted circuit fault of the model.
+  With the fine windows of 7ef6acc the booster fault does cross the resolution row at typical and
+  slow (1.33 and 1.73 fF, and 0.97 fF at fast, leaking 1.31, 1.55 and 1.18 %), but loop_leakage
+  stays its row.
 - **A ringing phase-2 tail stopped the fit.** The settling is taken from the last 100 ns of a
   phase 2 of fe_block as an exponential. At the fast corner with the booster fault the two halves
   moved by +28.2 and -5.4 uV, which no decaying exponential gives, and the fit stopped. Such a
@@ -163,13 +219,20 @@ runs of the model and the logic in Icarus in /tmp.
 - **The calibration in the model depends on its noise draws.** With noise the trim from +1.5 pF
   plus 0.3 of a unit at slow with the booster fault once left +24 fF instead of -10 fF, because
   a decision near its threshold went the other way. The model bench calibrates with noise, as the
-  transistors do, and prints the residuals it got. It no longer stops when they are not of both
-  signs; it says so and takes the figures with those residuals.
+  transistors do, and prints the residuals it got. The trimmed rows are defined with a residual
+  of each sign, so the bench now stops with no figure when the two trims leave residuals of one
+  sign. It runs each offset's search once alone and again at the head of every reading run, with
+  the noise scale set only after the search, so the runs with and without noise share the trim.
 - **Icarus.** A `case` on a `string` variable gave "operand width mismatch" errors in vvp, so
   the host testbench reads its command words into a vector. `$fscanf` with `%d` reads a word
   such as "x" as an unknown number, which `cycles < 1` does not catch, so the testbench tests it
   with `$isunknown`. `$finish(1)` leaves vvp's exit status at 0, so the Python side fails on any
   line that starts with ERROR.
+- **Icarus can take the parameters from the wrong folder.** iverilog looks for an included file
+  in its working folder before the `-I` paths, so a sabel_loop_params.svh in the folder that
+  Python runs from silently replaces the run's own. The benches run from the project's root,
+  which holds none, but in a trial from a folder that did, three seeds gave the same bits.
+  iverilog now runs in the run folder.
 - **Poly resistors make noise in .noise.** One rppd of w = 0.5 um and l = 170 um (173 kOhm at
   typical, from its operating point) gave 2.396 uV over 1 to 3 kHz in `.noise`, against 2.39 uV
   from 4kTR. Checked once, at typical, in /tmp.
