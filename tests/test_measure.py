@@ -143,8 +143,8 @@ def test_residual_reads_the_check_step_only():
 def test_wrong_phase_half_unit_fails_the_limit():
     # driven like CR, the half unit makes the search keep one code too few
     left = search_residual(47 * UNIT + 45e-15, UNIT, HALF, half_sign=-1)
-    assert left == pytest.approx(45e-15)
-    assert search_residual(47 * UNIT + 45e-15, UNIT, HALF) == pytest.approx(45e-15 - UNIT)
+    assert left == pytest.approx(45e-15, abs=1e-18)
+    assert search_residual(47 * UNIT + 45e-15, UNIT, HALF) == pytest.approx(45e-15 - UNIT, abs=1e-18)
     reading = residual(calibration_record(left))
     assert reading == pytest.approx(45.0, abs=1e-6)
     assert reading > LIMIT_FF
@@ -154,7 +154,7 @@ def test_dac_unit_twice_its_replica_reads_what_the_circuit_leaves():
     # a unit of 62.5 fF where the replica says 31.25 fF: the check step still shows
     # the true offset left, here 1.55 pF - 25 * 62.5 fF
     left = search_residual(1.55e-12, 2 * UNIT, 2 * HALF)
-    assert left == pytest.approx(-12.5e-15)
+    assert left == pytest.approx(-12.5e-15, abs=1e-18)
     assert residual(calibration_record(left)) == pytest.approx(12.5, abs=1e-6)
     # beyond the doubled range the search clips at code 63 and leaves 1.0625 pF
     left = search_residual(5.0e-12, 2 * UNIT, 2 * HALF)

@@ -31,11 +31,11 @@ Every row of signoff/sabel.toml simulates the extractions of the drawn front end
 comparator (capacitance only), with the phase generator and the calibration DAC as schematics
 and estimated wire loads on the nets between the blocks, and the model rows run the loop model
 fitted to those same netlists at each corner. The converter decks run at reltol 1e-3 with a
-10 ns maximum step (doc/design_notes.md, "Extracted core in the converter rows"). The figures
+10 ns maximum step (design notes, section Extracted core in the converter rows). The figures
 below come from the `.ci/run` of commit 2a282e6 on a clean clone with an empty HOME (33.1 min on
 8 cores, 214 min of CPU; the run folders of `signoff run signoff/sabel.toml` and of the three
 analog configurations). sabel ended SIGNOFF OPEN, with range_low_capacitance_corner its only
-failing row, which signoff/pending lists. In "From", "extracted core" means the three drawn
+failing row, which the pending list holds. In "From", "extracted core" means the three drawn
 blocks extracted with the phase generator and DAC as schematics.
 
 | Row | Limit | Typical | Slow | Fast | From |
@@ -60,7 +60,7 @@ blocks extracted with the phase generator and DAC as schematics.
 
 One converter run of that CI stopped: the third mismatch sample of the typical calibration from
 +1.5 pF stopped at 51.0126 us and ran through on its rerun with a 2 ns maximum step
-(`reruns = 1`; doc/design_notes.md, "Simulator stops on the extraction"). Every other run ran
+(`reruns = 1`; design notes, section Simulator stops on the extraction). Every other run ran
 through at the 10 ns step.
 
 The model's agreement is a count of 128 bits, so it moves in steps of 0.78 %. In five of the six
@@ -176,9 +176,8 @@ cycles after the search began. The code is kept through power-down and cleared o
 The blocks are xschem schematics in `xschem/` (sabel_fe, sabel_ota, sabel_comp, sabel_caldac,
 sabel_phase), the top level is `spice/sabel_cdc.spice`, and the calibration logic is
 `rtl/sabel_ctrl.sv`, which runs in ngspice through d_cosim on Icarus. The benches are plain ngspice
-decks in `benches/`, and `python/sabel/` holds the measurements and the host decoder. Design notes
-are in `doc/design_notes.md`, the review of the plan in `doc/design_review.rst`, and the datasheet
-for an integrator in `doc/datasheet.md`.
+decks in `benches/`, and `python/sabel/` holds the measurements and the host decoder. The design notes,
+the design review and the datasheet for an integrator are in `doc/`.
 
 ### Loop model
 
@@ -228,8 +227,8 @@ the bit pattern's phase.
 comparator from their Magic scripts in `layout/` into build/layout; `make test` runs pytest and
 `signoff run` on every configuration in `signoff/`: sabel.toml for the rows of the specification,
 and one configuration of kind analog for each drawn block (DRC, LVS, extraction and one row of
-that block). Runs outside CI write their figures into doc/design_notes.md and
-doc/design_review.rst:
+that block). Runs outside CI write their figures into the design notes and the
+design review:
 
 | Target | What it runs |
 |---|---|

@@ -121,8 +121,8 @@ and 99.3 ns and 0.133 ns at the fast one, with en, cal and rst_n timed from the 
 at which the host moves them.
 
 Not yet covered: the phase generator and the DAC are not drawn, so the converter rows simulate
-their schematics beside the extracted core. doc/design_notes.md and the list in signoff/pending
-say what else is open.
+their schematics beside the extracted core. The design notes and the pending list say what else is
+open.
 
 ## What 1.2 V and MIM capacitors changed
 
