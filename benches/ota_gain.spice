@@ -32,12 +32,13 @@ let ci = mag(i(vci))/(2*pi*1e6)
 let cq_pf = cq*1e12
 let ci_pf = ci*1e12
 
-* window from the corner's own supply, CQ and CI
+* window from the corner's own supply, CQ and CI: 1.2 times the swing of a full-scale input,
+* 1.95*CQ/CI*vsup + 20 mV, so that it covers a calibrated full-scale input with a 40 fF residual
 set cq_pf = "$&cq_pf"
 set ci_pf = "$&ci_pf"
 op
 let vsup = v(vdda)
-let window = 1.95*$cq_pf/$ci_pf*vsup + 0.02
+let window = 1.2*(1.95*$cq_pf/$ci_pf*vsup + 0.02)
 let window_mv = window*1000
 let ok = ($cq_pf gt 0.3)*($cq_pf lt 0.7)*($ci_pf gt 3)*($ci_pf lt 7)*(vsup gt 1)*(v(vcom) gt 0.3)
 set window = "$&window"

@@ -21,15 +21,17 @@ T {10x the unit's W/L: holds ref near 0.1 V,
 the level of the fold nodes} 1100 440 0 0 0.15 0.15 {}
 T {copy of MREF} 1580 580 0 0 0.15 0.15 {}
 T {copy of MREFC, so ref and bpm sit alike} 1620 440 0 0 0.15 0.15 {}
-T {pmos unit, 1 uA at 0.25 uA/sq} 1580 80 0 0 0.15 0.15 {}
+T {pmos unit, 1 uA at 0.125 uA/sq: 0.14 V on MTAIL at ss, 0 C} 1580 80 0 0 0.15 0.15 {}
 T {copy of MREF} 2280 580 0 0 0.15 0.15 {}
 T {copy of MREFC} 2320 440 0 0 0.15 0.15 {}
-T {density of MPC1/MPC2} 2320 200 0 0 0.15 0.15 {}
-T {175 kOhm: 0.17 V across MPM1/MPM2} 2320 80 0 0 0.15 0.15 {}
+T {two units: the density of MPC1/MPC2} 2320 200 0 0 0.15 0.15 {}
+T {self-cascode replica under MPCD: MPM1/MPM2 get
+about 4.5 kT/q (vdss + 50 mV), tracking corner and heat} 2320 80 0 0 0.15 0.15 {}
 T {34 units, 34 uA} 3780 80 0 0 0.15 0.15 {}
 T {weak inversion, 0.3 mS at 17 uA;
-20 um2 for offset and flicker noise;
-body on tail keeps 0.14 V on MTAIL at 1.08 V} 3570 300 0 0 0.15 0.15 {}
+30 um2 for offset and flicker noise;
+60 um and the body on tail keep
+0.15 V on MTAIL at 1.08 V} 3570 300 0 0 0.15 0.15 {}
 T {matches MIN1, inverting input} 3570 370 0 0 0.15 0.15 {}
 T {20 units: 20 uA, 3 uA left
 for the output branch} 3300 580 0 0 0.15 0.15 {}
@@ -37,15 +39,16 @@ T {matches MFS1} 3980 580 0 0 0.15 0.15 {}
 T {3 copies of MREFC at 3 uA:
 f1 sits at the level of ref} 3300 440 0 0 0.15 0.15 {}
 T {matches MFC1, gate from the booster} 3890 440 0 0 0.15 0.15 {}
-T {0.5 uA/sq; a small gate keeps the
+T {two units, 0.27 uA/sq; a small gate keeps the
 mirror pole far above the 4 MHz crossover} 3300 80 0 0 0.15 0.15 {}
 T {matches MPM1} 4060 80 0 0 0.15 0.15 {}
-T {3 pmos units at 3 uA} 3300 200 0 0 0.15 0.15 {}
+T {6 pmos units at 3 uA, density of MPCD} 3300 200 0 0 0.15 0.15 {}
 T {matches MPC1} 3980 200 0 0 0.15 0.15 {}
 T {one pmos unit, 1 uA} 4880 80 0 0 0.15 0.15 {}
 T {pmos pair works with inputs near 0.1 V} 4340 260 0 0 0.15 0.15 {}
 T {matches MBA} 4980 260 0 0 0.15 0.15 {}
-T {nmos unit} 4915 650 0 0 0.15 0.15 {}
+T {0.5/3 um: 6 dB more booster gain,
+its mirror pole far above 14 MHz} 4915 650 0 0 0.15 0.15 {}
 T {matches MBL1} 4600 650 0 0 0.15 0.15 {}
 T {small, the bias nodes
 are only gates} 610 580 0 0 0.15 0.15 {}
@@ -54,10 +57,11 @@ T {as MOFF1} 5200 640 0 0 0.15 0.15 {}
 T {small; 1 nA of leakage
 when off is 0.1 % of bp's current} 1900 200 0 0 0.15 0.15 {}
 T {as MOFF4} 2680 200 0 0 0.15 0.15 {}
-T {20 mV drop at 5 uA;
-leaks under 1 nA when off} 5480 80 0 0 0.15 0.15 {}
-T {132 kOhm, with RBOT sets 0.44 of vdda} 5500 200 0 0 0.15 0.15 {}
-T {108 kOhm, 241 kOhm in all} 5510 440 0 0 0.15 0.15 {}
+T {20 mV drop at 15 uA;
+leaks under 3 nA when off} 5480 80 0 0 0.15 0.15 {}
+T {44 kOhm, with RBOT sets 0.44 of vdda} 5500 200 0 0 0.15 0.15 {}
+T {36 kOhm, 80 kOhm in all: 20 kOhm on CVCOM
+settles the input pair's kick in phase 2} 5510 440 0 0 0.15 0.15 {}
 T {1.95 pF: vcom within 1 mV 1.3 us
 after en at the slow corner} 5060 420 0 0 0.15 0.15 {}
 T {200 kOhm: keeps comparator
@@ -96,6 +100,8 @@ N 1820 0 1820 220 {}
 N 1820 250 1820 300 {}
 N 1500 300 1820 300 {}
 N 2200 0 2200 70 {}
+N 2140 100 2160 100 {}
+N 2200 100 2260 100 {}
 N 2200 130 2200 190 {}
 N 2200 220 2260 220 {}
 N 2140 220 2160 220 {}
@@ -229,35 +235,37 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=MREF l=2u w=2u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 460 0 0 {name=MREFC l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 600 0 0 {name=MBP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 460 0 0 {name=MBPC l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 100 0 0 {name=MPBD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 100 0 0 {name=MPBD l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 600 0 0 {name=MBC l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 460 0 0 {name=MBCC l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 220 0 0 {name=MPCD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2200 100 0 0 {name=RCP w=0.5u l=170u model=rppd body=vssa spiceprefix=X b=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3680 100 0 0 {name=MTAIL l=1u w=4u ng=1 m=34 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3530 220 0 0 {name=MIN1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3870 220 0 1 {name=MIN2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 220 0 0 {name=MPCD l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 100 0 0 {name=MPR l=1.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 100 0 0 {name=l48 lab=cp}
+C {lab_pin.sym} 2260 100 0 1 {name=l49 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3680 100 0 0 {name=MTAIL l=1u w=8u ng=1 m=34 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3530 220 0 0 {name=MIN1 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3870 220 0 1 {name=MIN2 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 600 0 0 {name=MFS1 l=2u w=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4220 600 0 1 {name=MFS2 l=2u w=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 460 0 0 {name=MFC1 l=1u w=10u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4220 460 0 1 {name=MFC2 l=1u w=10u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3180 100 0 0 {name=MPM1 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4220 100 0 1 {name=MPM2 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3180 220 0 0 {name=MPC1 l=1u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4220 220 0 1 {name=MPC2 l=1u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4780 100 0 0 {name=MBT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3180 100 0 0 {name=MPM1 l=1u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4220 100 0 1 {name=MPM2 l=1u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3180 220 0 0 {name=MPC1 l=1u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4220 220 0 1 {name=MPC2 l=1u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4780 100 0 0 {name=MBT l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4680 220 0 0 {name=MBA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4920 220 0 1 {name=MBB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4880 600 0 0 {name=MBL1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4720 600 0 1 {name=MBL2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4880 600 0 0 {name=MBL1 l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4720 600 0 1 {name=MBL2 l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MOFF1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 600 0 0 {name=MOFF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5160 600 0 1 {name=MOFF3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 220 0 0 {name=MOFF4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2780 220 0 0 {name=MOFF5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5380 100 0 0 {name=MHDR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 5400 220 0 0 {name=RTOP w=0.5u l=64u model=rppd body=vssa spiceprefix=X b=3 m=1}
-C {sg13g2_pr/rppd.sym} 5400 460 0 0 {name=RBOT w=0.5u l=52u model=rppd body=vssa spiceprefix=X b=3 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5380 100 0 0 {name=MHDR l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 5400 220 0 0 {name=RTOP w=0.5u l=21.3u model=rppd body=vssa spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 5400 460 0 0 {name=RBOT w=0.5u l=17.3u model=rppd body=vssa spiceprefix=X b=3 m=1}
 C {sg13g2_pr/cap_cmim.sym} 5300 460 0 0 {name=CVCOM model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 6100 460 0 0 {name=RCMP w=0.5u l=97u model=rppd body=vssa spiceprefix=X b=3 m=1}
 C {sg13g2_pr/cap_cmim.sym} 6250 620 0 0 {name=CCMP model=cap_cmim w=18.4u l=18.4u m=1 spiceprefix=X}

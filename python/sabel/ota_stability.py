@@ -17,11 +17,12 @@ BENCH = ROOT / "benches" / "ota_stability.spice"
 CELL = "sabel_ota"
 COPY = "sabel_ota_booster_probe"
 
-# Lower halves of the self-cascoded nmos devices (gate on ibias, from one of these nets to
-# vssa), in triode by design: the upper device (or, on f2, the boosted cascode) above each
-# one is checked instead.
-SELF_CASCODE_DRAINS = ("ref", "bpm", "cpm", "f1", "f2")
-SELF_CASCODE_GATE = "ibias"
+# Lower halves of the self-cascoded devices, in triode by design: (gate, inner net, rail). The
+# nmos units on ibias run from ref, bpm, cpm and the fold nodes to vssa, and the pmos replica
+# on cp from vdda to cpr; the upper device (or, on f2, the boosted cascode) above each one is
+# checked instead. The headroom over the swing (sabel.ota_headroom) checks the fold sinks too.
+SELF_CASCODE = (("ibias", "ref", "vssa"), ("ibias", "bpm", "vssa"), ("ibias", "cpm", "vssa"),
+                ("ibias", "f1", "vssa"), ("ibias", "f2", "vssa"), ("cp", "cpr", "vdda"))
 # Diode-connected devices are saturated whatever PSP's vdss says, so they are left out.
 # Power-down switches and the enable inverter are on or off, never in saturation.
 SWITCH_GATES = ("en", "en_n")
@@ -110,7 +111,7 @@ def checked_devices(netlist_text):
         ends = {drain, source}
         if gate in SWITCH_GATES or gate in ends:
             continue
-        if gate == SELF_CASCODE_GATE and ends & set(SELF_CASCODE_DRAINS) and "vssa" in ends:
+        if any(gate == g and ends == {inner, rail} for g, inner, rail in SELF_CASCODE):
             continue
         checked.append((name, model))
     return checked
