@@ -45,7 +45,8 @@ set window = "$&window"
 set window_mv = "$&window_mv"
 set ok = "$&ok"
 
-* gain at five points across the window; the shift is corrected once so that out lands on target
+* gain at five points across the window; the shift is corrected once so that out lands on target.
+* At each point every MOS device's vds and vdss are shown for the headroom (the bench's post).
 set gain_db = 1000
 foreach frac -1 -0.5 0 0.5 1
   let target = $window*$frac
@@ -55,6 +56,9 @@ foreach frac -1 -0.5 0 0.5 1
   alter vshift dc = $&shift
   op
   let miss = abs(v(out) - v(vcom) - $window*$frac)
+  * vds and vdss of every MOS device at this point, for the headroom of python3 -m sabel.ota_headroom
+  echo "headroom point $frac"
+  show n : vds vdss
   if miss gt 2e-3
     set ok = 0
   end
