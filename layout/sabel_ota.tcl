@@ -165,18 +165,19 @@ proc row {type top x0 bulk devices} {
 set columns {bp}
 for {set i 0} {$i < 17} {incr i} {lappend columns vdda tail}
 lappend columns vdda bt
-set tail_row [list [list 4 1 bp $columns]]
+set tail_row [list [list 8 1 bp $columns]]
 
-# Cascode row: mirror pair, XMPCD, XMPC1 and XMPC2 alternating, booster pair
-set cascode_row [list {6 1 x {p1 vdda p2}} {4 1 cp {cp cpr}}]
-for {set i 0} {$i < 3} {incr i} {
+# Cascode row: mirror pair as ABBA, the cp replica (XMPR under two fingers of XMPCD), XMPC1
+# and XMPC2 alternating, booster pair
+set cascode_row [list {6 1 x {p1 vdda p2 vdda p1}} {0.5 1.3 cp {vdda cpr}} {4 1 cp {cpr cp cpr}}]
+for {set i 0} {$i < 6} {incr i} {
     lappend cascode_row {4 1 cp {x p1}} {4 1 cp {out p2}}
 }
 lappend cascode_row {4 1 f2 {boost bt}} {4 1 f1 {bt bd}}
 
 # Input pair as a cross of split halves
-set input_a {5 0.5 vcom {tail f1 tail f1 tail}}
-set input_b {5 0.5 sum {tail f2 tail f2 tail}}
+set input_a {5 0.5 vcom {tail f1 tail f1 tail f1 tail}}
+set input_b {5 0.5 sum {tail f2 tail f2 tail f2 tail}}
 
 # Fold cascodes and the bias cascodes
 set fold_row [list {10 1 ibias {ibias ref}} {10 1 ibias {bp bpm}} {10 1 ibias {cp cpm}}]
@@ -188,7 +189,7 @@ for {set i 0} {$i < 3} {incr i} {
 set columns {ref vssa}
 for {set i 0} {$i < 10} {incr i} {lappend columns f1 vssa f2 vssa}
 lappend columns bpm
-set sink_row [list [list 2 2 ibias $columns] {2 2 ibias {cpm vssa}} {2 2 bd {bd vssa boost}}]
+set sink_row [list [list 2 2 ibias $columns] {2 2 ibias {cpm vssa}} {0.5 3 bd {bd vssa boost}}]
 
 # Enable inverter and pull-off switches
 set switch_pmos {{0.5 0.13 en {en_n vdda}} {0.3 0.13 en {bp vdda}} {0.3 0.13 en {cp vdda}}}
@@ -211,7 +212,7 @@ set y [row nmos [expr {$y - 1.5}] $row_start vssa $switch_nmos]
 # (b + 1) l plus the bends' length of the model, divided over the stripes.
 
 set stripe_pitch 1.5
-set bank_nets {vdda cpr vtop vcom vssa vcom_cmp}
+set bank_nets {vtop vcom vssa vcom_cmp}
 
 proc stripe_length {l bends stripes} {
     set total [expr {($bends + 1) * $l + (2.0 / 1.85 * 0.506 + 0.18) * $bends}]
@@ -253,16 +254,13 @@ foreach net $bank_nets {
 }
 set bank_x [expr {$row_start + 0.5}]
 
-# Bias resistor
-set bank_x [resistor $bank_x $bank_bottom 170 1 6 vdda cpr]
-
 # Vcom network
 # Header, divider, decoupling and comparator tap sizes
-set header_w 2
+set header_w 6
 set header_l 0.5
-set rtop_l 64
+set rtop_l 21.3
 set rtop_b 3
-set rbot_l 52
+set rbot_l 17.3
 set rbot_b 3
 set rcmp_l 97
 set rcmp_b 3
@@ -273,7 +271,6 @@ set header_row [list [list $header_w $header_l en_n {vtop vdda}]]
 set header_x [expr {$row_start + 60.0}]
 set header_bottom [row pmos [expr {$bank_top + 0.0}] $header_x vdda $header_row]
 
-set bank_x [expr {$bank_x + 1.5}]
 set bank_x [resistor $bank_x $bank_bottom $rtop_l $rtop_b 4 vtop vcom]
 set bank_x [resistor $bank_x $bank_bottom $rbot_l $rbot_b 4 vcom vssa]
 set bank_x [expr {$bank_x + 1.5}]
