@@ -169,7 +169,7 @@ set tail_row [list [list 8 1 bp $columns]]
 
 # Cascode row: mirror pair as ABBA, the cp replica (XMPR under two fingers of XMPCD), XMPC1
 # and XMPC2 alternating, booster pair
-set cascode_row [list {6 1 x {p1 vdda p2 vdda p1}} {0.5 1.3 cp {vdda cpr}} {4 1 cp {cpr cp cpr}}]
+set cascode_row [list {4 1 x {p1 vdda p2 vdda p1}} {0.5 1.4 cp {vdda cpr}} {4 1 cp {cpr cp cpr}}]
 for {set i 0} {$i < 6} {incr i} {
     lappend cascode_row {4 1 cp {x p1}} {4 1 cp {out p2}}
 }

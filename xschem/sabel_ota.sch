@@ -25,8 +25,8 @@ T {pmos unit, 1 uA at 0.125 uA/sq: 0.14 V on MTAIL at ss, 0 C} 1580 80 0 0 0.15 
 T {copy of MREF} 2280 580 0 0 0.15 0.15 {}
 T {copy of MREFC} 2320 440 0 0 0.15 0.15 {}
 T {two units: the density of MPC1/MPC2} 2320 200 0 0 0.15 0.15 {}
-T {self-cascode replica under MPCD: MPM1/MPM2 get
-about 4.5 kT/q (vdss + 50 mV), tracking corner and heat} 2320 80 0 0 0.15 0.15 {}
+T {self-cascode replica under MPCD, in place of a resistor:
+MPM1/MPM2 get vdss + 47 to 55 mV at every corner} 2320 80 0 0 0.15 0.15 {}
 T {34 units, 34 uA} 3780 80 0 0 0.15 0.15 {}
 T {weak inversion, 0.3 mS at 17 uA;
 30 um2 for offset and flicker noise;
@@ -39,7 +39,7 @@ T {matches MFS1} 3980 580 0 0 0.15 0.15 {}
 T {3 copies of MREFC at 3 uA:
 f1 sits at the level of ref} 3300 440 0 0 0.15 0.15 {}
 T {matches MFC1, gate from the booster} 3890 440 0 0 0.15 0.15 {}
-T {two units, 0.27 uA/sq; a small gate keeps the
+T {two units, 0.4 uA/sq; a small gate keeps the
 mirror pole far above the 4 MHz crossover} 3300 80 0 0 0.15 0.15 {}
 T {matches MPM1} 4060 80 0 0 0.15 0.15 {}
 T {6 pmos units at 3 uA, density of MPCD} 3300 200 0 0 0.15 0.15 {}
@@ -239,7 +239,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1480 100 0 0 {name=MPBD l=1u w=8u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 600 0 0 {name=MBC l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 460 0 0 {name=MBCC l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2180 220 0 0 {name=MPCD l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 100 0 0 {name=MPR l=1.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 100 0 0 {name=MPR l=1.4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 100 0 0 {name=l48 lab=cp}
 C {lab_pin.sym} 2260 100 0 1 {name=l49 lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 100 0 0 {name=MTAIL l=1u w=8u ng=1 m=34 model=sg13_lv_pmos spiceprefix=X}
@@ -249,8 +249,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3180 600 0 0 {name=MFS1 l=2u w=2u ng=1 m=20 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 4220 600 0 1 {name=MFS2 l=2u w=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 460 0 0 {name=MFC1 l=1u w=10u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4220 460 0 1 {name=MFC2 l=1u w=10u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3180 100 0 0 {name=MPM1 l=1u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4220 100 0 1 {name=MPM2 l=1u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3180 100 0 0 {name=MPM1 l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4220 100 0 1 {name=MPM2 l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3180 220 0 0 {name=MPC1 l=1u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4220 220 0 1 {name=MPC2 l=1u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4780 100 0 0 {name=MBT l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
