@@ -71,7 +71,8 @@ transistors, silent in transient, decide on their offsets alone. The OTA's own o
 typical), which the comparator sees beside its own, is not in the model.
 
 The three planted faults of signoff/sabel.toml were caught (the vcom header's polarity by
-powerdown_current, the booster's input on the wrong fold node by loop_leakage, each drawn in the
+powerdown_current, the booster's input on the wrong fold node by loop_leakage (ota_gain since
+the bias that tracks, see the design notes), each drawn in the
 schematic and the layout alike, and the trial bit kept on the wrong comparator polarity by
 logic_bench). The drawn blocks' own rows, from `signoff run signoff/sabel_ota.toml`,
 `sabel_fe.toml` and `sabel_comp.toml` in the same run (SIGNOFF PASS on each, DRC clean, LVS
@@ -96,9 +97,9 @@ holds at a rail), the integrator's step from 1 ns before the strobe to 1 ns befo
 (`strobe_step_mv`, 0.034 to 0.12 mV, the kickback and what is left of the sampling switch's own
 injection 1.6 ns earlier) and the largest movement of the integrator output in the 100 ns before
 the sampling switch opens (`settle_tail_mv`, 0.20 to 0.56 mV), all from the same run. The last
-one is the settling tail of phase 2, which a vcom divider of a third of the resistance cut to
-0.105 mV in a typical run; that divider is not in the design yet (`ota_vcom_settling` in
-signoff/pending).
+one is the settling tail of phase 2. The vcom divider of a third of the resistance is now in the
+OTA, and the typical run from +0.25 pF reads 0.148 mV (0.309 mV with the old divider); what is
+left comes from the cycles with dout low, not from vcom (`ota_vcom_settling` in signoff/pending).
 
 ## Flow of the calibration logic
 

@@ -240,8 +240,60 @@ end, OTA and comparator were schematics or extractions.
   Over all 128 judged cycles the figure is larger: 0.21 to 0.56 mV with the landed divider at the
   three corners (`.ci/run` of 82792a1), and 0.105 mV against 0.309 mV at typical from +0.25 pF
   with the lower divider (and the extracted core, run folder build/t2_typ of b555f21).
-  The divider is back as it landed, because the converter with it and the other changes stopped
-  (simulator stops, below), and ota_vcom_settling stays in signoff/pending.
+  The divider was taken back then, because the converter with it and the other changes stopped
+  (simulator stops, below). It is in the design now, with the bias below (RTOP 21.3 um, RBOT
+  17.3 um, header 6 um): the typical conversion from +0.25 pF on the extracted core ran through
+  without a stop and reads `settle_tail_mv` 0.148 mV, against 0.309 mV with the landed divider
+  (`signoff sim signoff/sabel.toml conversion --corner typical --at cdiff=0.25p -j 1`, run folder
+  build/conv_typ, 587 time points per simulated us, 950 s of transient analysis beside other
+  load). All of it comes from the 32 cycles of 128 with dout low, where out ends phase 2 at 0.65
+  to 0.71 V: after its first settling out drifts by about 0.02 mV every 10 ns, slowly decaying;
+  the other 96 cycles move at most 0.005 mV in the window. That is no longer vcom's recovery,
+  and ota_vcom_settling stays in signoff/pending with these figures.
+- **A bias that tracks, and the headroom over the swing.** The pmos cascode gate cp came from
+  1 uA through an 88 kOhm rppd, so the mirror's vsd followed neither the devices nor the
+  temperature: over the 1.2 times wider ota_gain window (below) XMPM1/XMPM2 had -2.3 mV over
+  vdss at ff, 70 C, 1.08 V and 7 to 42 mV at typical with bcs and wcs passives. XRCP is now XMPR
+  (0.5/1.4 um), a self-cascode replica under two units of XMPCD (the density of XMPC1/XMPC2), so
+  cp sits a replica's vsd below vdda: MPM1/MPM2 keep 45 to 55 mV over vdss at every corner and
+  crossing. The fold cascodes keep the nmos self-cascode: XMFC1/XMFC2 carry the 3.2 uA of the
+  output branch in three units, about the density of XMREFC, not the 20 uA of the sinks. Other
+  sizes: mirror in fingers of 4 um, two each (ABBA), so that MPC1 keeps 17 mV at ff (6 um would
+  leave 2 mV); XMPC1/XMPC2 in six units; tail, XMPBD and XMBT in fingers of 8 um and the input
+  pair 60 um wide, so the tail keeps 51 mV at ss, 0 C, 1.08 V (25 mV before); the booster's load
+  XMBL1/XMBL2 0.5/3 um (2/2 before), longer for gain and narrow so that its mirror pole stays
+  clear of the booster's crossover (2/10 um left 58 degrees). Together these raise the gain at
+  the low end of the window, where the output cascode leaves saturation, by 5.4 to 6.6 dB. ota_gain now prints `headroom_mv`, the least |vds| - vdss of the
+  devices that must be saturated over its five points, fold sinks included (python3 -m
+  sabel.ota_headroom, the bench's post), and the ota_headroom row asks 50 mV. No folded cascode
+  meets it: PSP's vdss does not fall below about 4.2 kT/q (123 mV for an nmos at 70 C, 98 mV at
+  0 C), so the fold sink and its cascode need 346 mV at 70 C, while out reaches 199 mV at
+  1.08 V. The fold node is therefore held near 4 kT/q, where both lose about the same. Figures
+  on the extraction (`signoff sim crossings/sabel_crossings.toml ota_gain ota_stability` at the
+  seven crossings, run folder build/crossings_ota, and `signoff sim signoff/sabel.toml` at the
+  three corners, build/corners_ota); before, the landed OTA with the same bench:
+
+| Corner | ota_gain worst / low end / high end, dB | before | headroom_mv, device | before | main / booster margin, deg (phase 1, 2) |
+|---|---|---|---|---|---|
+| typical | 77.79 / 77.79 / 81.61 | 71.46 | -22.7 XMFS1 | -25.9 XMFS2 | 73.8, 74.9 / 73.0, 74.2 |
+| slow | 76.27 / 76.27 / 78.34 | 69.88 | -27.6 XMFS1 | -31.3 XMFS2 | 73.6, 74.8 / 71.9, 73.4 |
+| fast | 76.99 / 76.99 / 82.72 | 71.04 | -20.5 XMFS1 | -23.6 XMFS2 | 72.6, 73.8 / 73.5, 74.7 |
+| ss 70 C 1.08 V | 67.50 / 67.50 / 73.67 | 61.48 | -43.8 XMFC2 at -100 % | -39.3 XMFC2 | 72.9, 74.0 / 72.4, 73.9 |
+| ff 70 C 1.08 V | 66.94 / 66.94 / 75.94 | 61.52 | -50.5 XMFC2 at -100 % | -47.1 XMFC2 | 71.9, 73.3 / 73.3, 74.7 |
+| ff 0 C 1.32 V | 81.60 / 81.60 / 84.96 | 75.47 | -15.8 XMFS1 | -18.4 XMFS2 | 73.8, 74.8 / 73.3, 74.4 |
+| ss 0 C, bcs | 76.03 / 76.03 / 78.38 | 69.41 | -27.6 XMFS1 | -31.2 XMFS2 | 72.3, 73.8 / 71.9, 73.6 |
+| ff 70 C, wcs | 77.26 / 77.26 / 82.71 | 71.43 | -20.5 XMFS1 | -23.7 XMFS2 | 74.0, 74.9 / 73.5, 74.5 |
+| tt, bcs | 77.67 / 77.67 / 81.62 | 71.24 | -22.7 XMFS1 | -25.9 XMFS2 | 73.1, 74.3 / 73.0, 74.3 |
+| tt, wcs | 77.88 / 77.88 / 81.60 | 71.62 | -22.7 XMFS1 | -25.9 XMFS2 | 74.5, 75.4 / 73.0, 74.2 |
+
+  Outside the fold sinks and the output branch at the ends of the window, the least headroom is
+  17.4 mV (XMPC1 at ff, 70 C) and every other device has 41 mV or more. The OTA draws 59.9 uA at
+  typical with its reference and divider (ota_block, 1.2 V), against 50.2 uA before: the divider
+  takes 9.7 uA more, the rest is unchanged. Power-down at fast reads 164 nA (147 nA before).
+  The planted booster fault (its input on f1) is now caught by ota_gain, not loop_leakage: the
+  faulty OTA reaches 45 to 47 dB over the window, and the model fitted to it leaks 0.33 to
+  0.37 % a cycle, under the row's 0.5 % (the healthy OTA leaks 0.018 to 0.021 %, against 0.040
+  to 0.046 % before; model resolution 0.221, 0.213 and 0.154 fF at typical, slow and fast).
 - **ota_stability used the transient fallback in phase 2.** Its 1 TOhm servo equals gmin. With
   100 MOhm the operating point converges directly; the bench now checks out against vcom and the
   saturation of the OTA's devices before it prints a margin. The least margin is 4.5 to 5.2 mV of
