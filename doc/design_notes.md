@@ -243,7 +243,8 @@ end, OTA and comparator were schematics or extractions.
   The divider was taken back then, because the converter with it and the other changes stopped
   (simulator stops, below). It is in the design now, with the bias below (RTOP 21.3 um, RBOT
   17.3 um, header 6 um): the typical conversion from +0.25 pF on the extracted core ran through
-  without a stop and reads `settle_tail_mv` 0.148 mV, against 0.309 mV with the landed divider
+  without a stop (on 729b7b0, whose mirror differs from the final one only in its finger width
+  and MPR's length) and reads `settle_tail_mv` 0.148 mV, against 0.309 mV with the landed divider
   (`signoff sim signoff/sabel.toml conversion --corner typical --at cdiff=0.25p -j 1`, run folder
   build/conv_typ, 587 time points per simulated us, 950 s of transient analysis beside other
   load). All of it comes from the 32 cycles of 128 with dout low, where out ends phase 2 at 0.65
@@ -289,7 +290,7 @@ end, OTA and comparator were schematics or extractions.
   Outside the fold sinks and the output branch at the ends of the window, the least headroom is
   17.4 mV (XMPC1 at ff, 70 C) and every other device has 41 mV or more. The OTA draws 59.9 uA at
   typical with its reference and divider (ota_block, 1.2 V), against 50.2 uA before: the divider
-  takes 9.7 uA more, the rest is unchanged. Power-down at fast reads 164 nA (147 nA before).
+  takes 9.7 uA more, the rest is unchanged. Power-down at fast reads 161 nA (147 nA before).
   The planted booster fault (its input on f1) is now caught by ota_gain, not loop_leakage: the
   faulty OTA reaches 45 to 47 dB over the window, and the model fitted to it leaks 0.33 to
   0.37 % a cycle, under the row's 0.5 % (the healthy OTA leaks 0.018 to 0.021 %, against 0.040
