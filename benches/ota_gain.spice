@@ -32,19 +32,21 @@ let ci = mag(i(vci))/(2*pi*1e6)
 let cq_pf = cq*1e12
 let ci_pf = ci*1e12
 
-* window from the corner's own supply, CQ and CI
+* window from the corner's own supply, CQ and CI: 1.2 times the swing of a full-scale input,
+* 1.95*CQ/CI*vsup + 20 mV, so that it covers a calibrated full-scale input with a 40 fF residual
 set cq_pf = "$&cq_pf"
 set ci_pf = "$&ci_pf"
 op
 let vsup = v(vdda)
-let window = 1.95*$cq_pf/$ci_pf*vsup + 0.02
+let window = 1.2*(1.95*$cq_pf/$ci_pf*vsup + 0.02)
 let window_mv = window*1000
 let ok = ($cq_pf gt 0.3)*($cq_pf lt 0.7)*($ci_pf gt 3)*($ci_pf lt 7)*(vsup gt 1)*(v(vcom) gt 0.3)
 set window = "$&window"
 set window_mv = "$&window_mv"
 set ok = "$&ok"
 
-* gain at five points across the window; the shift is corrected once so that out lands on target
+* gain at five points across the window; the shift is corrected once so that out lands on target.
+* At each point every MOS device's vds and vdss are shown for the headroom (the bench's post).
 set gain_db = 1000
 foreach frac -1 -0.5 0 0.5 1
   let target = $window*$frac
@@ -54,6 +56,9 @@ foreach frac -1 -0.5 0 0.5 1
   alter vshift dc = $&shift
   op
   let miss = abs(v(out) - v(vcom) - $window*$frac)
+  * vds and vdss of every MOS device at this point, for the headroom of python3 -m sabel.ota_headroom
+  echo "headroom point $frac"
+  show n : vds vdss
   if miss gt 2e-3
     set ok = 0
   end
