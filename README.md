@@ -209,7 +209,7 @@ cycles.
 ## Setting up and running
 
 ```
-bash .ci/run              # installs the Debian and Python packages, then runs make test
+bash .ci/run              # installs the Debian packages and a Python environment, then runs make test
 make sim                  # the whole converter at typical, then the host's reading of its bitstream
 make reading CDIFF=0.25p  # one reading from the loop model fitted at typical, in under a second
 ```
@@ -243,6 +243,13 @@ design review:
 | `make model_params` | model/sabel_loop_typical.svh, the parameters of `make reading`, from the model bench's fit at typical |
 
 Tools: xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys (read_slang), OpenROAD with
-OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic, KLayout's Python module (`$PYTHON_EXE`), ImageMagick for the schematic pictures, Python 3 with NumPy and pytest (and Matplotlib 3.10.8 for `make plots`, which CI does not run), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The
-last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in `signoff/pending`, which `make test` prints.
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic, KLayout's Python module
+(`$PYTHON_EXE`), ImageMagick for the schematic pictures, Python 3 with its venv module, NumPy and
+pytest (and Matplotlib 3.10.8 for `make plots`, which CI does not run), the IHP SG13G2 PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. `.ci/run` needs `PDK_ROOT`,
+`FLOW_HOME` and `PYTHON_EXE` set, as the machine image sets them, and stops if one is missing. It
+installs NumPy and pytest into a virtual environment in build/venv and puts its bin folder first
+on PATH, so that every bench's `python3` is that environment's, also on a machine whose first
+`python3` is the system's own, where pip refuses to install. The last line of `signoff run` is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in the pending list (`signoff/pending`), which `make test` prints.
