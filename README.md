@@ -159,6 +159,13 @@ unit and CQ still, so that the residual offset can be read from the integrator (
 bench reads |dV|*CI/(6*VDDA) over its six integrating cycles), and `busy` falls at its end, 64
 cycles after the search began. The code is kept through power-down and cleared only by `rst_n`.
 
+No block is self-biased, so none needs a start-up circuit. Every bias of the OTA, its cascode
+replicas included, is a mirror of the 1 uA that the host drives into ibias, vcom is a divider of
+vdda behind a header that en switches, and the comparator, the phase generator, the DAC and the
+switches draw no static bias current. With ibias at 0 the OTA is off, and with it applied there is
+one operating point. The power_down bench starts with en low and raises it at 5 us, so its plot
+shows the supply current coming up with the reference.
+
 | Port | Direction | Meaning |
 |---|---|---|
 | vdda, vssa | supply | analog supply, 1.08 to 1.32 V |

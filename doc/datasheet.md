@@ -56,6 +56,13 @@ at rest, one bit per eight cycles, with the integrator reset and CQ held still. 
 eight-cycle step integrates with the kept code, and busy falls at its end. The code stays in
 trim through power-down and is cleared only by rst_n.
 
+No block is self-biased, so none needs a start-up circuit. Every bias of the OTA, its cascode
+replicas included, is a mirror of the 1 uA that the host drives into ibias, vcom is a divider of
+vdda behind a header that en switches, and the comparator, the phase generator, the DAC and the
+switches draw no static bias current. With ibias at 0 the OTA is off, and with it applied there is
+one operating point. The power_down bench starts with en low and raises it at 5 us, so its plot
+shows the supply current coming up with the reference.
+
 ## Ranges per capacitor corner
 
 The full scale follows CQ, and the offset range follows the DAC unit, so both move with the kit's
