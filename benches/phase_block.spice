@@ -95,6 +95,10 @@ let nonoverlap = min(nonoverlap_21, nonoverlap_12)
 let switch_to_plate = min(p2_to_p2d, p1_to_p2d)
 let settle = max(settle_rise, settle_fall)
 
+* where the comparator's bit is taken: the falling clk edge (dout) and p1 opening (the CQ latch)
+let strobe_to_clk_fall = 1e9*(b_clk - a_str)
+let strobe_to_p1_fall = 1e9*(b_p1 - a_str)
+
 echo "samp_to_strobe_ns = $&samp_to_strobe"
 echo "strobe_to_p2_ns = $&strobe_to_p2"
 echo "p2_to_p2d_fall_ns = $&p2_to_p2d"
@@ -109,6 +113,8 @@ echo "switch_to_plate_ns = $&switch_to_plate"
 echo "settle_rise_ns = $&settle_rise"
 echo "settle_fall_ns = $&settle_fall"
 echo "settle_ns = $&settle"
+echo "strobe_to_clk_fall_ns = $&strobe_to_clk_fall"
+echo "strobe_to_p1_fall_ns = $&strobe_to_p1_fall"
 
 * supply power with the loads over two running cycles
 meas tran irun avg i(vsup) from=3.09u to=5.09u > /dev/null
