@@ -53,7 +53,7 @@ xdac sum code0_n code1_n code2_n code3_n code4_n code5_n code6_n half_n p2d p2d_
 + sabel_caldac
 
 .control
-save v(out) v(sum) v(p2) v(vdda)
+save v(out) v(sum) v(p1) v(p2) v(vdda)
 tran 1n 6u 0 50n
 
 * a run that stopped early prints no figure
@@ -86,5 +86,51 @@ meas tran vtail2 find v(out) at=2.445u
 let tail_early_uv = (vtail2 - vtail1)*1e6
 let tail_late_uv = (v2 - vtail2)*1e6
 print tail_early_uv tail_late_uv
+
+* Recovery in phase 1 from the integrator's limit, as in a calibration's first search step:
+* CQ still, the half unit on, the integrator reset until 1.5 us and then driven into its limit
+* by a residual of +1.5 pF (cdiff with bits 6, 4 and 3) or -1.7 pF (bits 0 to 5), which moves
+* out by about 0.35 V a cycle. The last phase 1 follows four integrating cycles. The phases
+* keep the generator's order, with p1 and p2d closing together 3.5 ns after p2 opens, and its
+* shortest phase 1 (486 ns, ss 70 C). sabel.post reads the waveforms.
+let vsup = v(vdda)[0]
+set vsupply = "$&vsup"
+echo "vdda_v = $vsupply"
+alter @vp2[pulse] = [ $vsupply 0 506n 1n 1n 498n 1u ]
+alter @vp2n[pulse] = [ 0 $vsupply 506n 1n 1n 498n 1u ]
+alter @vp2d[pulse] = [ $vsupply 0 509.5n 1n 1n 498n 1u ]
+alter @vp2dn[pulse] = [ 0 $vsupply 509.5n 1n 1n 498n 1u ]
+alter @vp1[pulse] = [ 0 $vsupply 509.7n 1n 1n 485n 1u ]
+alter @vp1n[pulse] = [ $vsupply 0 509.7n 1n 1n 485n 1u ]
+alter vcqen dc = 0
+alter vhalf dc = 0
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+foreach limit high low
+  strcmp other $limit high
+  if $other = 0
+    foreach line vc3 vc4 vc6
+      alter $line dc = 0
+    end
+  else
+    foreach line vc0 vc1 vc2 vc3 vc4 vc5
+      alter $line dc = 0
+    end
+    alter vc6 dc = $vsupply
+  end
+  tran 1n 6.05u 0 50n
+  let ran = 0
+  if length(time) > 1
+    if time[length(time)-1] ge 6.04u
+      let ran = 1
+    end
+  end
+  if ran = 0
+    echo "fe_block: the transient did not reach its end, no figure"
+    quit 1
+  end
+  wrdata recovery_{$limit}.txt v(out) v(p1) v(p2)
+end
 .endc
 .end

@@ -158,6 +158,52 @@ def delta_sigma_bits(ratio, count, start=0.0):
     return np.array(bits)
 
 
+def recovery_record(excursion, tau, limit=1.2, settled=0.53, cycles=3, drift=0.0,
+                    supply=SUPPLY, step=0.5e-9):
+    """time, out, p1 and p2 of fe_block's recovery runs, with edges as the deck sets them.
+
+    p2 falls at 0.506 us + k us and rises 499 ns later; p1 rises at 0.5097 us + k us over
+    1 ns and falls 486 ns after its 50 % point. out sits at limit (plus drift for each
+    cycle) until p1 crosses half supply, then is settled + excursion * exp(-t / tau), so
+    it recovers within a band b after tau * ln(|excursion| / b).
+    """
+    time = np.arange(0.0, cycles * PERIOD + 0.05e-6, step)
+    p2_times, p2_levels = [0.0], [supply]
+    p1_times, p1_levels = [0.0], [0.0]
+    for cycle in range(cycles):
+        start = FIRST_RISE + cycle * PERIOD
+        p2_times += [start + 6e-9, start + 505e-9]
+        p2_levels += [0.0, supply]
+        p1_times += [start + 9.7e-9, start + 495.7e-9]
+        p1_levels += [supply, 0.0]
+    p2 = np.interp(time, *piecewise(p2_levels, p2_times, 1e-9))
+    p1 = np.interp(time, *piecewise(p1_levels, p1_times, 1e-9))
+    out = np.empty_like(time)
+    for index, moment in enumerate(time):
+        cycle = int((moment - FIRST_RISE) // PERIOD)
+        rise = FIRST_RISE + cycle * PERIOD + 10.2e-9
+        if cycle < 0 or moment < rise:
+            out[index] = limit + drift * max(cycle, 0)
+        elif moment < rise + 495e-9:
+            out[index] = settled + excursion * np.exp(-(moment - rise) / tau)
+        else:
+            out[index] = limit + drift * (cycle + 1)
+    return time, out, p1, p2
+
+
+def write_recovery_case(folder, high, low, supply=SUPPLY):
+    """A fe_block run folder: run.log and the two recovery records, each given as the
+    (excursion, tau) of recovery_record."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, (excursion, tau) in (("high", high), ("low", low)):
+        limit = supply if name == "high" else 0.01
+        time, out, p1, p2 = recovery_record(excursion, tau, limit=limit, supply=supply)
+        write_wrdata(folder / f"recovery_{name}.txt", ["time", "v(out)", "v(p1)", "v(p2)"],
+                     [time, out, p1, p2])
+    (folder / "run.log").write_text(f"Circuit: fe_block\nvdda_v = {supply}\n")
+
+
 def repeating_bit(index):
     """35 ones in every 64 bits, spread evenly."""
     return 1 if (index * 70) % 128 < 70 else 0

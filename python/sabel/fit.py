@@ -44,8 +44,10 @@ BLOCKS = (
     Block("ota_gain", "benches/ota_gain.spice",
           ("cq_pf", "ci_pf", "window_mv") + tuple(name for name, _ in GAIN_POINTS)),
     Block("caps", "benches/model_caps.spice", ("unit_ff", "half_ff", "sum_pf")),
+    # the settling of conversion cycles alone, without the recovery from the integrator's limit
     Block("settling", "benches/fe_block.spice",
-          ("step_cq_lo_mv", "tail_early_uv", "tail_late_uv")),
+          ("step_cq_lo_mv", "tail_early_uv", "tail_late_uv"),
+          (("foreach limit high low", "foreach limit"),)),
     Block("noise_phase1", "benches/model_noise.spice", ("sum_uv",)),
     Block("noise_phase2", "benches/model_noise.spice", ("out_uv", "hold_uv"),
           ((".param phase=1", ".param phase=2"),)),

@@ -9,6 +9,11 @@ CONVERSION_LIMIT_PCT = 1.5
 SETTLE_US = 3.0
 SAMPLE_BEFORE_EDGE = 5e-9
 
+# Phase-1 recovery: back within 10 mV, the OTA's small-signal range, and settled within 0.1 mV,
+# the charge of 1 fF on the summing node's 11.6 pF
+RECOVERY_BAND = 10e-3
+SETTLE_BAND = 0.1e-3
+
 
 def ideal_density(cdiff, cq):
     """Ones density of the ideal loop for an input cdiff against CQ (same units)."""
@@ -208,3 +213,46 @@ def settle_tail_mv(time, samp, out, vdda, start, window=100e-9, before=1e-9):
         values = np.concatenate([np.interp([low, high], time, out), out[inside]])
         movements.append(values.max() - values.min())
     return float(np.max(movements)) * 1e3
+
+
+def phase1_recovery(time, p1, p2, out, vdda, band, held=10e-3, before=2e-9):
+    """Recovery of the integrator output in the last whole phase 1 of a record, in s.
+
+    Returns (recovery, width, limit). recovery runs from p1 rising (through vdda/2) until out
+    stays within band of its value `before` p1 falls; width is that phase 1, and limit is out
+    at the end of the phase 2 before it. The integrator must have sat at its limit: out at
+    the ends of the last two phase 2s (1 ns before p2 opens) may differ by no more than held.
+    """
+    if not vdda > 0 or not band > 0:
+        raise WaveformError("vdda and the band must both be positive")
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    rises = rising_edges(time, p1, vdda / 2, 0.1 * vdda)
+    falls = falling_edges(time, p1, vdda / 2, 0.1 * vdda)
+    whole = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    if not whole:
+        raise WaveformError("no whole phase 1 in the record")
+    start, end = whole[-1]
+
+    opens = falling_edges(time, p2, vdda / 2, 0.1 * vdda)
+    opens = opens[(opens < start) & (opens - 1e-9 > time[0])]
+    if len(opens) < 2:
+        raise WaveformError("fewer than two phase 2s before the last phase 1")
+    ends = np.interp(opens[-2:] - 1e-9, time, out)
+    if abs(ends[1] - ends[0]) > held:
+        raise WaveformError(
+            f"out moved {abs(ends[1] - ends[0]) * 1e3:.1f} mV between the last two phase 2s, "
+            "so the integrator was not held at its limit")
+
+    settled = np.interp(end - before, time, out)
+    inside = (time > start) & (time < end - before)
+    window_t = np.concatenate([[start], time[inside], [end - before]])
+    error = np.abs(np.interp(window_t, time, out) - settled)
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        raise WaveformError(f"out stays within {band * 1e3:g} mV of its settled value in "
+                            "phase 1, so there was no excursion to recover from")
+    last = outside[-1]
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    crossing = window_t[last] + fraction * (window_t[last + 1] - window_t[last])
+    return crossing - start, end - start, float(ends[1])

@@ -6,8 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-from .measure import (SETTLE_US, calibration_residual_ff, conversion_figures, plate_move_mv,
-                      settle_tail_mv, strobe_step_mv)
+from .measure import (RECOVERY_BAND, SETTLE_BAND, SETTLE_US, calibration_residual_ff,
+                      conversion_figures, phase1_recovery, plate_move_mv, settle_tail_mv,
+                      strobe_step_mv)
 from .waves import WaveformError, read_waves
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -17,7 +18,11 @@ NEEDS = {
     "conversion_detail": ((), ("v(xdut.strobe)", "v(xdut.p2)", "v(xdut.xfe.qplate)",
                                "v(xdut.out)", "v(xdut.samp)")),
     "calibration": (("ci_pf", "vdda_v"), ("v(clk)", "v(busy)", "v(out)")),
+    "fe_block": (("vdda_v",), ("v(out)", "v(p1)", "v(p2)")),
 }
+
+
+MODES = ("conversion", "calibration", "fe_block")
 
 
 class PostError(Exception):
@@ -51,12 +56,15 @@ def read_log_values(path, names):
 
 
 def figures(mode, folder):
-    """Yields the bench's figures as (name, value), from run.log and waves.txt in folder."""
-    if mode not in ("conversion", "calibration"):
-        raise PostError(f"unknown bench {mode!r}, expected one of {', '.join(NEEDS)}")
+    """Yields the bench's figures as (name, value), from run.log and the waveforms in folder."""
+    if mode not in MODES:
+        raise PostError(f"unknown bench {mode!r}, expected one of {', '.join(MODES)}")
     names, columns = NEEDS[mode]
     folder = Path(folder)
     values = read_log_values(folder / "run.log", names)
+    if mode == "fe_block":
+        yield from recovery_figures(folder, columns, values["vdda_v"])
+        return
     waves = read_waves(folder / "waves.txt", columns)
 
     if mode == "conversion":
@@ -82,9 +90,29 @@ def figures(mode, folder):
         values["ci_pf"] * 1e-12, values["vdda_v"])
 
 
+def recovery_figures(folder, columns, vdda):
+    """Phase-1 recovery of fe_block from its runs with out held at the high and low limit."""
+    recovery = {}
+    settle = {}
+    widths = []
+    for limit in ("high", "low"):
+        waves = read_waves(Path(folder) / f"recovery_{limit}.txt", columns)
+        signals = (waves["time"], waves["v(p1)"], waves["v(p2)"], waves["v(out)"], vdda)
+        recovery[limit], width, level = phase1_recovery(*signals, RECOVERY_BAND)
+        settle[limit] = phase1_recovery(*signals, SETTLE_BAND)[0]
+        widths.append(width)
+        yield f"out_{limit}_limit_v", level
+    worst = max(recovery.values())
+    width = min(widths)
+    yield "p1_width_ns", width * 1e9
+    yield "p1_recovery_ns", worst * 1e9
+    yield "p1_recovery_margin_ns", (width - worst) * 1e9
+    yield "p1_settle_ns", max(settle.values()) * 1e9
+
+
 def main(argv):
     if len(argv) != 1:
-        print("usage: python3 -m sabel.post conversion|calibration", file=sys.stderr)
+        print("usage: python3 -m sabel.post conversion|calibration|fe_block", file=sys.stderr)
         return 1
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
