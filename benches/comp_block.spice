@@ -13,10 +13,11 @@ csamp samp 0 30f
 csampn samp_n 0 30f
 cstrobe strobe 0 30f
 
-* inputs: common mode plus a pattern
+* inputs: common mode plus a pattern and a fine level, which alter sets to full precision
 vcm cm 0 {0.5*vdd}
 vpat pat 0 0
-bsrc srcp 0 v = v(cm) + v(pat)
+vfine fine 0 0
+bsrc srcp 0 v = v(cm) + v(pat) + v(fine)
 
 * integrator output and filtered vcom tap
 rinp srcp inp 1k
@@ -31,6 +32,19 @@ cbit bit 0 20f
 
 .control
 set noaskquit
+
+* Decisions are timed at reltol 1e-6. At the deck's own tolerance a decision came out 5 % early
+* for 1 mV and 9 % for 1 uV against 1e-7 (slow corner, extraction), and 1e-6 is within 0.5 %.
+set deck_reltol = $reltol
+
+* The input sweep keeps its values in a plot of its own, at full precision across transients.
+* let reaches another plot's vectors only once they exist there.
+setplot new
+set keep = $curplot
+foreach name decision_worst small_worst tau_worst measured offset_cm50 offset_cm40 lo hi mid x ones zeros wrong t_1m t_100u t_10u t_1u small tau large
+  let $name = -1
+end
+
 save bit pat inp inm cm srcp strobe vdda
 op
 let vsup = v(vdda)
@@ -157,7 +171,15 @@ foreach frac 0.5 0.4 0.6
   set hysteresis = "$&hysteresis"
   set glitches = "$&glitches"
 
+  if $frac = 0.5
+    let {$keep}.offset_cm50 = $offset
+  end
+  if $frac = 0.4
+    let {$keep}.offset_cm40 = $offset
+  end
+
   * 1 MHz decisions with the real source impedances: -1, +1, -1 mV about the trip, then +-300 mV
+  option reltol=1e-6
   alter rinp = 20k
   alter rinm = 100k
   alter @vsamp[pulse] = [ $vsup 0 100n 1n 1n 520n 1u ]
@@ -169,6 +191,7 @@ foreach frac 0.5 0.4 0.6
   let d = $offset - 300m
   alter @vpat[pwl] = [ 0 $&a 700n $&a 701n $&b 1.7u $&b 1.701u $&a 2.7u $&a 2.701u $&c 3.7u $&c 3.701u $&d ]
   tran 1n 4.7u 0 10n
+  option reltol=$deck_reltol
 
   * a run that stopped early prints no figure
   let ran = 0
@@ -254,6 +277,9 @@ foreach frac 0.5 0.4 0.6
   let decision = 1e9*max(tbr - tsr, tbf - tsf)
   let offset_mv = 1000*$offset
   let hysteresis_mv = 1000*$hysteresis
+  if $frac < 0.55
+    let {$keep}.decision_worst = max({$keep}.decision_worst, decision)
+  end
   if $frac = 0.5
     let bit_hold_mv = 1000*hold_dev
     let kick_inp_mv = 1000*kick_p
@@ -262,7 +288,7 @@ foreach frac 0.5 0.4 0.6
     let kick_inp_strobe_uv = 1e6*kick_ps
     echo "offset_mv = $&offset_mv"
     echo "hysteresis_mv = $&hysteresis_mv"
-    echo "decision_ns = $&decision"
+    echo "decision_cm50_ns = $&decision"
     echo "bit_hold_mv = $&bit_hold_mv"
     echo "kick_inp_mv = $&kick_inp_mv"
     echo "kick_inp_strobe_uv = $&kick_inp_strobe_uv"
@@ -281,6 +307,151 @@ end
 
 echo "decision_errors = $errors"
 echo "bit_glitches = $glitches"
+
+* Decision time against input, 1 mV down to 1 uV beyond the trip, at the two common modes that
+* bracket vcom (0.44 of vdda). Each run makes two decisions 1 us apart with 1 kOhm sources, so that
+* the hold capacitors settle fully between them: the first, 20 mV beyond, puts the bit on the
+* other side, and the second is the one timed.
+option reltol=1e-6
+alter rinp = 1k
+alter rinm = 1k
+alter @vsamp[pulse] = [ $vsup 0 100n 1n 1n 520n 1u ]
+alter @vsampn[pulse] = [ 0 $vsup 100n 1n 1n 520n 1u ]
+alter @vstrobe[pulse] = [ 0 $vsup 102n 1n 1n 523n 1u ]
+let {$keep}.measured = 0
+let {$keep}.small_worst = -1
+let {$keep}.tau_worst = -1
+foreach cm_frac 0.5 0.4
+  let vcmx = $cm_frac*$vsup
+  alter vcm dc = $&vcmx
+  let {$keep}.small = -1
+  let {$keep}.tau = -1
+  let {$keep}.large = -1
+
+  foreach rising 1 0
+    if $rising = 1
+      alter @vpat[pwl] = [ 0 -20m 700n -20m 701n 0 ]
+    else
+      alter @vpat[pwl] = [ 0 20m 700n 20m 701n 0 ]
+    end
+
+    * trip of the second decision by bisection over 1 mV about the offset, to 1 nV
+    if $cm_frac = 0.5
+      let {$keep}.lo = {$keep}.offset_cm50 - 1m
+    else
+      let {$keep}.lo = {$keep}.offset_cm40 - 1m
+    end
+    let {$keep}.hi = {$keep}.lo + 2m
+    let {$keep}.ones = 0
+    let {$keep}.zeros = 0
+    let {$keep}.wrong = 0
+    repeat 21
+      let {$keep}.mid = ({$keep}.lo + {$keep}.hi)/2
+      alter vfine dc = {$keep}.mid
+      tran 0.1n 1.2u 0 10n
+      if time[length(time)-1] lt 1.19u
+        echo "comp_block: a transient did not reach its end, no figure"
+        quit 1
+      end
+      let vhalf = $vsup/2
+      meas tran first find v(bit) at=600n > /dev/null
+      meas tran second find v(bit) at=1.19u > /dev/null
+      if $rising = 1
+        if first > vhalf
+          let {$keep}.wrong = {$keep}.wrong + 1
+        end
+      else
+        if first < vhalf
+          let {$keep}.wrong = {$keep}.wrong + 1
+        end
+      end
+      if second > vhalf
+        let {$keep}.hi = {$keep}.mid
+        let {$keep}.ones = {$keep}.ones + 1
+      else
+        let {$keep}.lo = {$keep}.mid
+        let {$keep}.zeros = {$keep}.zeros + 1
+      end
+    end
+    let ones = {$keep}.ones
+    let zeros = {$keep}.zeros
+    let wrong = {$keep}.wrong
+    if ones < 1 or zeros < 1 or wrong > 0
+      echo "comp_block: the trip is outside the bisection or the first decision failed, no figure"
+      meas tran search_failed when v(bit)=10
+    end
+
+    * decision times beyond that trip
+    foreach beyond 1m 100u 10u 1u
+      if $rising = 1
+        let {$keep}.x = {$keep}.hi + $beyond
+      else
+        let {$keep}.x = {$keep}.lo - $beyond
+      end
+      alter vfine dc = {$keep}.x
+      tran 0.1n 1.2u 0 10n
+      if time[length(time)-1] lt 1.19u
+        echo "comp_block: a transient did not reach its end, no figure"
+        quit 1
+      end
+      let vhalf = $vsup/2
+      let tstrobe = -1
+      let tbit = -1
+      meas tran tstrobe when v(strobe)=$&vhalf rise=2 > /dev/null
+      if $rising = 1
+        meas tran tbit when v(bit)=$&vhalf rise=1 from=1.05u > /dev/null
+      else
+        meas tran tbit when v(bit)=$&vhalf fall=1 from=1.05u > /dev/null
+      end
+      if tstrobe < 0 or tbit < tstrobe
+        echo "comp_block: no decision $beyond beyond the trip, no figure"
+        meas tran search_failed when v(bit)=10
+      end
+      let {$keep}.t_$beyond = 1e9*(tbit - tstrobe)
+    end
+
+    * below 100 uV each decade must add the same time, the latch's exponential regeneration,
+    * or the sweep has met the simulator's resolution
+    let decade1 = {$keep}.t_10u - {$keep}.t_100u
+    let decade2 = {$keep}.t_1u - {$keep}.t_10u
+    if decade1 <= 0 or decade2 <= 0 or abs(decade2 - decade1) > 0.2*decade1
+      echo "comp_block: decision time is not exponential in the input below 100 uV, no figure"
+      meas tran search_failed when v(bit)=10
+    end
+    let {$keep}.tau = max({$keep}.tau, 1000*(decade1 + decade2)/(2*ln(10)))
+    let {$keep}.small = max({$keep}.small, {$keep}.t_1u)
+    let {$keep}.large = max({$keep}.large, {$keep}.t_1m)
+  end
+
+  let small = {$keep}.small
+  let tau = {$keep}.tau
+  let large = {$keep}.large
+  if $cm_frac = 0.5
+    echo "decision_1mv_cm50_ns = $&large"
+    echo "decision_1uv_cm50_ns = $&small"
+    echo "tau_cm50_ps = $&tau"
+  else
+    echo "decision_1mv_cm40_ns = $&large"
+    echo "decision_1uv_cm40_ns = $&small"
+    echo "tau_cm40_ps = $&tau"
+  end
+  let {$keep}.small_worst = max({$keep}.small_worst, small)
+  let {$keep}.tau_worst = max({$keep}.tau_worst, tau)
+  let {$keep}.measured = {$keep}.measured + 1
+end
+
+option reltol=$deck_reltol
+
+* worst of the common modes 0.5 and 0.4 of vdda, printed only when both were measured
+let measured = {$keep}.measured
+if measured > 1
+  let decision_worst = {$keep}.decision_worst
+  let small_worst = {$keep}.small_worst
+  let tau_worst = {$keep}.tau_worst
+  echo "decision_ns = $&decision_worst"
+  echo "decision_1uv_ns = $&small_worst"
+  echo "tau_ps = $&tau_worst"
+end
 .endc
 
 .end

@@ -51,9 +51,11 @@ BLOCKS = (
     Block("noise_phase1", "benches/model_noise.spice", ("sum_uv",)),
     Block("noise_phase2", "benches/model_noise.spice", ("out_uv", "hold_uv"),
           ((".param phase=1", ".param phase=2"),)),
-    # the comparator's offset at vcom alone; the other common modes are for its own rows
+    # the comparator's offset at vcom alone; the other common modes and the decision time
+    # against input are for its own rows
     Block("comparator", "benches/comp_block.spice", ("offset_mv",),
-          (("foreach frac 0.5 0.4 0.6", "foreach frac 0.5"),)),
+          (("foreach frac 0.5 0.4 0.6", "foreach frac 0.5"),
+           ("foreach cm_frac 0.5 0.4", "foreach cm_frac"))),
 )
 
 # name: (unit shown, scale from SI to that unit, lowest, highest)
