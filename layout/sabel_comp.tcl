@@ -177,17 +177,17 @@ tie n vdda S -1.6 1.6 7.7
 tie p vssa A -6.8 6.8 10.4
 
 # Input pair, common centroid about x = 0, with the tail device in the middle
-foreach {x gate net hold} {-5.7 -0.44 di_p hold_p -2.6 0.44 di_m hold_m 2.6 -0.44 di_m hold_m 5.7 0.44 di_p hold_p} {
-    dev $n 5 0.5 2 $x 16.6 b [list $gate] $hold A [list {tail B} [list $net B] {tail B}]
+foreach {x gate net hold} {-6.15 -0.59 di_p hold_p -2.95 0.59 di_m hold_m 2.95 -0.59 di_m hold_m 6.15 0.59 di_p hold_p} {
+    dev $n 5 0.8 2 $x 16.6 b [list $gate] $hold A [list {tail B} [list $net B] {tail B}]
 }
-dev $n 5 0.13 2 0 16.6 t {-0.955 0.955} strobe B {{vssa {A2 A1 A}} {tail {B B2}} {vssa {A2 A1 A}}}
+dev $n 5 0.13 4 0 16.6 t {-0.51 0.51} strobe B {{tail B} {vssa {A2 A1 A}} {tail {B B2}} {vssa {A2 A1 A}} {tail B}}
 
 # Latch nmos pair. Each gate contact sits over the device's own source, away from the
 # other x node's drain.
-dev $n 2 0.5 1 -4.0 24.6 t {-0.44} x_m L {{di_p B} {x_p L}}
-dev $n 2 0.5 1 -1.6 24.6 t {0.44} x_p L {{x_m L} {di_m B}}
-dev $n 2 0.5 1 1.6 24.6 t {-0.44} x_p C {{di_m B} {x_m C}}
-dev $n 2 0.5 1 4.0 24.6 t {0.44} x_m C {{x_p C} {di_p B}}
+dev $n 2 0.35 1 -4.0 24.6 t {-0.365} x_m L {{di_p B} {x_p L}}
+dev $n 2 0.35 1 -1.6 24.6 t {0.365} x_p L {{x_m L} {di_m B}}
+dev $n 2 0.35 1 1.6 24.6 t {-0.365} x_p C {{di_m B} {x_m C}}
+dev $n 2 0.35 1 4.0 24.6 t {0.365} x_m C {{x_p C} {di_p B}}
 
 # Latch pmos pair above the nmos pair, and the reset switches
 dev $p 1 0.13 1 -7.2 30.5 t {-0.7} strobe D {{di_p B} {vdda D}}

@@ -136,13 +136,16 @@ T {weak pmos pair: little output
 load keeps low common-mode
 decisions fast} -95 -265 0 0 0.2 0.2 {}
 T {matches M5} 150 -162 0 0 0.2 0.2 {}
-T {regenerative nmos at L=0.5u:
-its mismatch reaches the input
-at about 0.3x} -520 -70 0 0 0.2 0.2 {}
+T {regenerative nmos: L=0.35u
+regenerates faster at low common
+mode, and its mismatch reaches
+the input at about 0.3x} -520 -70 0 0 0.2 0.2 {}
 T {matches M3} 240 -40 0 0 0.2 0.2 {}
-T {input pair: 10 um2 gives 1.7 mV
-sigma of offset, L=0.5u has
-the lower threshold} -520 40 0 0 0.2 0.2 {}
+T {input pair: 16 um2 gives 1.3 mV
+sigma of offset; L=0.8u has a lower
+threshold than 0.5u, which keeps
+decisions at a common mode of 0.4
+of vdda fast} -520 40 0 0 0.2 0.2 {}
 T {matches M1} 240 100 0 0 0.2 0.2 {}
 T {resets the outputs
 within a few ns} -309 -165 0 0 0.2 0.2 {}
@@ -151,8 +154,9 @@ T {resets the inner nodes, so no
 memory of the last decision} -529 -165 0 0 0.2 0.2 {}
 T {matches MRDP} 455 -165 0 0 0.2 0.2 {}
 T {tail switch: pulls the
-common source down
-within the strobe edge} 90 185 0 0 0.2 0.2 {}
+common source down within the
+strobe edge; 20u leaves the input
+pair more of a low common mode} 90 185 0 0 0.2 0.2 {}
 T {Set-reset latch, holds the bit through reset} -640 330 0 0 0.25 0.25 {}
 T {Set needs x_p low and x_m back high, so the common-mode dip of a slow decision never sets both} -640 365 0 0 0.2 0.2 {}
 N -400 490 -400 460 {}
@@ -378,11 +382,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 540 -620 0 0 {name=MSMN l=0.13u w=0.5u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -620 0 1 {name=MSMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -140 -510 0 0 {name=CHP model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 140 -510 0 1 {name=CHM model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 210 0 0 {name=MT l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 80 0 1 {name=M1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 80 0 0 {name=M2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -60 0 1 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -60 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 210 0 0 {name=MT l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 80 0 1 {name=M1 l=0.8u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 80 0 0 {name=M2 l=0.8u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -60 0 1 {name=M3 l=0.35u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -60 0 0 {name=M4 l=0.35u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -200 0 1 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -200 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -340 -200 0 0 {name=MRXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
