@@ -52,14 +52,14 @@ C {lab_wire.sym} 200 -560 0 1 {name=l12 lab=hold_m}
 N 140 -480 140 -440 {}
 N -140 -440 140 -440 {}
 C {lab_pin.sym} -140 -440 0 0 {name=l13 lab=vssa}
-T {small switch: settles the 150 fF hold node
+T {small switch: settles the 210 fF hold node
 in a few ns, little injected charge} -660 -770 0 0 0.2 0.2 {}
 T {same width as the nmos, so their
 injected charges roughly cancel} -330 -770 0 0 0.2 0.2 {}
 T {copy of the inp switch, so injection
 and kickback are common mode} 440 -770 0 0 0.2 0.2 {}
 T {copy of MSPP} 210 -770 0 0 0.2 0.2 {}
-T {50 fF beside the 100 fF gate: kT/C under 0.2 mV,
+T {50 fF beside the 160 fF gate: kT/C under 0.2 mV,
 holds the sample through the decision} -500 -470 0 0 0.2 0.2 {}
 T {matches CHP} 300 -470 0 0 0.2 0.2 {}
 T {StrongARM latch, evaluates while strobe is high} -640 -400 0 0 0.25 0.25 {}
