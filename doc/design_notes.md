@@ -788,3 +788,142 @@ To see what a 2-core machine does, the same `.ci/run` was made on a clean clone 
 (rc 0, the same verdicts) in 89.7 min of wall time and 177 min of CPU, inside CI's 120 min. Its
 conversions took 639 to 738 s each and its calibrations 326 to 430 s, and the same mismatch
 sample stopped at the same time and ran through on its rerun.
+
+## Comparator budget and phase-1 recovery
+
+The figures in this section come from `signoff sim` and `signoff run` on the commits named, with
+the comparator, front end and OTA extracted unless a line says otherwise. The phase generator
+is always its schematic.
+
+### Comparator
+
+- **Where the bit is used.** The comparator fires at the strobe, a few ns after the rising clock
+  edge, and the bit is first taken at the falling clock edge, where sabel_ctrl registers it as
+  dout. The CQ latch of the front end closes 0.6 to 1.3 ns later, when p1 falls. phase_block
+  (4777dc6, schematic) gives the time from the strobe to those edges:
+
+  | Corner | Strobe to falling clk edge, ns | Strobe to p1 falling, ns |
+  |---|---|---|
+  | typical | 497.34 | 498.18 |
+  | slow | 496.26 | 497.49 |
+  | fast | 497.93 | 498.58 |
+  | ss 70 C 1.08 V (slowest) | 495.79 | 497.07 |
+  | ff 0 C 1.32 V (fastest) | 498.15 | 498.75 |
+
+  We synthesised sabel_ctrl with Yosys (read_slang, synth, dfflibmap and abc on the kit's slow
+  Liberty) and timed it with OpenSTA on an ideal clock. From the comp_bit port to the dout
+  register the input mux and the setup take 0.227 + 0.202 = 0.43 ns with the slow Liberty
+  (1.08 V, 125 C) and 0.114 + 0.074 = 0.19 ns with the fast one (1.32 V, -40 C). The setup of
+  sg13g2_dlhq_1 to GATE falling is 0.218 and 0.099 ns. The comparator therefore has 495.4 ns at
+  the slowest corner and 498.0 ns at the fastest, where the plan held it to 5 ns. The
+  decision_budget row holds the 1 uV decision to 495 ns. Note that the CQ latch is transparent in
+  phase 1, so a bit that came late in phase 1 would move CQ's plate there, and the front end would
+  have to settle that step before p1 opens. In fe_block the bit rises 181 ns into a phase 1, and
+  the integrator step that follows (-60.79 mV at typical) lies within the 0.2 mV spread of the
+  steady bit-1 steps (-60.58 and -60.39 mV).
+- **Decision time against input.** comp_block now makes two decisions per run 1 us apart with
+  1 kOhm sources, finds the trip of the second one by bisection to 1 nV, and times decisions
+  1 mV, 100 uV, 10 uV and 1 uV beyond it. With 10 MHz decisions, as in the offset search, the
+  hold capacitors had not settled from the previous kickback at the slow corner, and the outcome
+  was not monotonic below about 10 uV. Below 100 uV each decade adds the same time, and the
+  bench prints no figure when it does not, so the regeneration time constant is the added time
+  over ln 10. At the slow corner it is 301 ps at a common mode of 0.5 of vdda and 618 ps at 0.4,
+  where the input pair carries little current and the latch regenerates from starved sources.
+- **Decisions are timed at reltol 1e-6.** At the configuration's 1e-4 a 1 mV decision at 0.4 of
+  vdda came out 5 % early (2.838 ns at slow against 2.953, 2.980 and 2.986 ns at 1e-5, 1e-6 and
+  1e-7) and a 1 uV decision 9 % early, so the decision parts of comp_block run at 1e-6. On the
+  landed drawing (a944c11, slow) that moved the 1 mV decision at 0.4 of vdda from 5.29 to 5.60 ns.
+- **The decision at 0.4 of vdda missed 5 ns at the slow corner.** On the landed drawing it took
+  5.60 ns. The x nodes carry 11.8 fF of wiring, 3.5 fF of it between x_p and x_m. In trials that
+  edited the extracted netlist (comp_block of 0d66c6d run at reltol 1e-6, slow, common modes 0.5
+  and 0.4), halving every x wiring capacitor gave 4.89 ns, removing the x_p to x_m coupling alone
+  5.09 ns, and removing all x wiring 4.20 ns. Extracting the core with the set-reset latch cut
+  off left 6.3 to 6.5 fF on each x node, 2.5 fF of it x_p to x_m inside the core, so no placement
+  of the set-reset latch's input gates reaches 5 ns alone. Three attempts were drawn, each
+  checked by DRC and LVS and timed at slow on its extraction with the same deck:
+
+  | Attempt | Change | x wiring, fF | 1 mV at 0.4 of vdda, ns | Offset at 0.5 of vdda, mV | Kept |
+  |---|---|---|---|---|---|
+  | landed (a944c11) | | 11.8 | 5.60 | -0.15 | |
+  | 1 | the four x input columns of the set-reset latch beside the latch core, x tracks 8 um shorter | 11.5 | 5.59 | -2.34 | no: NWell width error, 2 mV of systematic offset from uneven neighbours |
+  | 2 | input pair at L=0.8u instead of 0.5u | 11.8 | 5.16 | -0.15 | on the way |
+  | 3 | 2, with the latch nmos at L=0.35u and a 20u tail in four fingers | 11.9 | 4.95 | -0.15 | yes (99e4418) |
+
+  An input pair at L=0.35u took 6.94 ns, at 0.7u 5.20 ns and at 1.0u 5.28 ns, so the kit's nmos
+  has its lowest threshold near L=0.8u, and the larger gate area costs speed beyond it. `signoff
+  run signoff/sabel_comp.toml` on 99e4418 passes DRC, LVS, extraction and both rows.
+- **Offset and kickback of the resized comparator.** Over 16 mismatch samples at typical (seeds
+  1 to 16, comp_block without the input sweep, extraction), the offset is -0.28 mV on average
+  with a standard deviation of 2.11 mV (-3.73 to +3.68 mV), against -0.37 and 2.66 mV for the
+  landed comparator on the same seeds. The larger input gates raise the kick seen at the sources
+  through 20 and 100 kOhm from 10.6 to 11.8 mV to 14.6 to 16.5 mV (inp) and from 32.9 to 34.3 mV
+  to 44.0 to 47.0 mV (inm), while what reaches the integrator side within 100 ns of the strobe
+  grows only from 95.6 to 98.8 uV to 97.4 to 101.6 uV.
+- **Decision times over the corners.** comp_block on 99e4418, the three corners from `signoff run
+  signoff/sabel_comp.toml` and the crossings from `signoff sim crossings/sabel_crossings.toml
+  comp_block`. The margin is the budget (strobe to the falling clk edge less the slow Liberty's
+  0.43 ns, at every corner) less the worse 1 uV decision.
+
+  | Corner | 1 mV, cm 0.5 / 0.4, ns | 1 uV, cm 0.5 / 0.4, ns | tau, cm 0.5 / 0.4, ps | Offset, cm 0.5 / 0.4, mV | Margin, ns |
+  |---|---|---|---|---|---|
+  | typical | 1.871 / 2.188 | 3.003 / 4.538 | 152 / 268 | -0.146 / -0.047 | 492.4 |
+  | slow | 2.811 / 4.950 | 4.997 / 9.057 | 301 / 618 | -0.146 / -0.047 | 486.8 |
+  | fast | 1.403 / 1.777 | 2.226 / 3.027 | 118 / 177 | -0.146 / -0.146 | 494.5 |
+  | ss 70 C 1.08 V | 2.881 / 3.723 | 4.950 / 7.249 | 264 / 433 | -0.097 / -0.047 | 488.1 |
+  | ff 70 C 1.08 V | 1.989 / 2.507 | 3.157 / 4.183 | 167 / 234 | -0.146 / -0.047 | 492.6 |
+  | ff 0 C 1.32 V | 1.268 / 1.407 | 1.998 / 3.024 | 102 / 185 | -0.146 / -0.146 | 494.7 |
+  | ss 0 C 1.08 V, bcs | 2.983 / 5.616 | 5.331 / 9.995 | 322 / 626 | -0.146 / -0.047 | 485.9 |
+  | ff 70 C 1.32 V, wcs | 1.352 / 1.674 | 2.139 / 2.733 | 113 / 150 | -0.146 / -0.146 | 494.7 |
+  | tt, bcs | 1.914 / 2.171 | 3.084 / 4.768 | 156 / 294 | -0.146 / -0.047 | 492.1 |
+  | tt, wcs | 1.837 / 2.247 | 2.940 / 4.306 | 148 / 245 | -0.146 / -0.047 | 492.6 |
+
+  The offsets with no mismatch are quantised by the 0.1 mV steps of the search. No decision error
+  or glitch of the bit came up at any corner.
+- **Margin for metastability.** The loop's state at the strobe lies anywhere within one step
+  CQ VDDA / CI of the trip (108 mV at 1.08 V to 132 mV at 1.32 V), so an input below v comes with
+  a chance of about v / (CQ VDDA / CI) per decision, and the comparator's own noise (354 uV rms
+  at typical, the fit's estimate from .noise) does not make small inputs rarer. At 1 MHz for ten
+  years, 3.2e14 decisions, the smallest input to expect is about 0.108 V / 3.2e14 = 3.4e-16 V. At
+  the worst corner (ss 0 C, bcs, 0.4 of vdda) 1 uV takes 10.0 ns and tau is 626 ps, so that input
+  resolves in 10.0 + 0.626 ln(1e-6 / 3.4e-16) = 23.6 ns. Within the 495 ns budget the comparator
+  resolves 1 uV x exp(-(495.4 - 10.0) / 0.626), about 1e-343 V, so a bit that is still
+  undecided when it is taken does not occur.
+
+### Front end
+
+- **Recovery in phase 1 after calibration's open-loop excursion.** In a calibration's first
+  search steps the residual drives the integrator into a limit through phase 2, so out sits at
+  vdda (+1.5 pF) or within 20 mV of ground (-1.7 pF) when p2 opens, and phase 1 must bring it back
+  to vcom. fe_block reproduces this after its conversion cycles: CQ still, the half unit on, the
+  integrator reset and then four cycles with a residual of +1.5 pF or -1.7 pF, with the phases in
+  the generator's order and its shortest phase 1 (486 ns). sabel.post then takes the time from p1
+  rising until out stays within 10 mV of its value at the end of phase 1. The bench agrees with
+  the whole converter: the typical calibration from +1.5 pF (the calibration bench cut to 14 us
+  on 0d66c6d, schematic phase generator, core extracted) recovers in 81 ns to 10 mV and
+  137 ns to 1 mV, where fe_block gives 88 and 145 ns, and from -1.7 pF in 133 and 173 ns against
+  135 and 186 ns.
+- **The recovery takes up to a third of phase 1.** From the high limit the output stays about
+  30 mV off for 50 ns before it settles; from the low limit it slews at about 0.3 mV/ns, some
+  3.5 uA into the summing node's 11.6 pF, which is about the current of one fold branch of the
+  OTA. fe_block on 99e4418 (`signoff sim crossings/sabel_crossings.toml fe_block`, front end and
+  OTA extracted; the comparator is not in this bench, a unit MIM stands for its hold capacitor):
+
+  | Corner | From high, 10 mV / 1 mV, ns | From low, 10 mV / 1 mV, ns | p1_recovery_ns | Margin to 486 ns |
+  |---|---|---|---|---|
+  | typical | 90.3 / 145.2 | 135.4 / 185.6 | 135.4 | 350.6 |
+  | slow | 75.9 / 122.3 | 98.8 / 139.1 | 98.8 | 387.2 |
+  | fast | 94.0 / 128.4 | 151.9 / 255.9 | 151.9 | 334.1 |
+  | ss 70 C 1.08 V | 85.0 / 151.0 | 121.2 / 169.9 | 121.2 | 364.8 |
+  | ff 70 C 1.08 V | 86.0 / 134.0 | 131.0 / 204.4 | 131.0 | 355.0 |
+  | ff 0 C 1.32 V | 86.2 / 120.7 | 139.1 / 183.2 | 139.1 | 346.9 |
+  | ss 0 C 1.08 V, bcs | 75.3 / 123.1 | 95.3 / 134.6 | 95.3 | 390.7 |
+  | ff 70 C 1.32 V, wcs | 100.8 / 145.6 | 164.9 / 271.6 | 164.9 | 321.1 |
+  | tt, bcs | 88.3 / 136.2 | 130.6 / 179.2 | 130.6 | 355.4 |
+  | tt, wcs | 92.7 / 152.8 | 139.2 / 188.9 | 139.2 | 346.8 |
+
+  The phase1_recovery row holds it to a quarter of phase 1 (120 ns) and is missed at eight of the
+  ten corners. Phase 1 still settles, because the remaining 320 ns are more than 7 time constants
+  of the phase-1 loop (about 25 ns), but the excursion leaves out 0.5 mV below its usual phase-1
+  value at the end of the phase (-1.7 pF at typical, the bench and the converter alike), where the
+  vcom divider recovers slowly (ota_vcom_settling). The cure is in the OTA's output current, which
+  the bias work on the OTA may change, so the row stays as written.
