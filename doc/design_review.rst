@@ -246,8 +246,8 @@ Review of the drawn core
 ------------------------
 
 The landed tree with the drawn front end, OTA and comparator was read as a design review, with
-whole-converter runs on the three extractions beside it. The repairs of its first two findings
-are below; the others are open in the pending list or wait for the next repairs.
+whole-converter runs on the three extractions beside it. Its findings 19 to 28 (here 24 to 33)
+are below, each with the run or test that covers its repair.
 
 .. list-table::
    :header-rows: 1
@@ -288,3 +288,66 @@ are below; the others are open in the pending list or wait for the next repairs.
      - The rows phase_nonoverlap, phase_switch_before_plate, phase_samp_before_strobe,
        phase_settle, phase_first_after_en and phase_en_low_static at every corner; the
        crossings and the side-by-side CPU figures in the design notes.
+   * - 26
+     - The OTA's cascode-mirror headroom came from 1 uA through an 88 kOhm rppd, which tracks
+       neither the devices nor temperature. At ff, 70 C, 1.08 V with bcs passives the fold sink
+       was 30 mV out of saturation over the whole swing and the output cascode 24 mV out at
+       the low end of the gain window, where the gain fell to 66.2 dB, and the gain window
+       ended where a calibrated full-scale input with a 40 fF residual swings.
+     - gain margin at a crossing
+     - The cascode gate cp comes from a self-cascode replica (XMPR under two units of XMPCD) in
+       place of the resistor, so the mirror keeps 45 to 55 mV over PSP's vdss at every corner
+       and crossing. The mirror, cascodes, tail and input pair were resized with equal finger
+       widths in each mirror, and the layout was redrawn (DRC, LVS and extraction pass). The
+       gain window is 1.2 times the full-scale swing, and the gain over it is 66.9 dB at the
+       worst crossing (61.5 dB for the landed OTA over the same window). 50 mV over vdss in
+       every device over the whole window is out of reach for an output branch of four
+       stacked devices at 1.08 V, because PSP's vdss does not fall below about 4.2 kT/q: the
+       row ``ota_headroom`` prints -50.5 mV at that crossing and stays in the pending list
+       with its attempts.
+     - The rows ``ota_gain`` and ``ota_headroom`` (python3 -m sabel.ota_headroom, the least
+       vds - vdss over the window, tests/test_ota_headroom.py); the crossing runs of finding
+       31 and the table in the design notes, section OTA.
+   * - 28
+     - The resolution sweep (201 inputs, 4.75 fF apart) under-sampled the dead zones of a
+       first-order loop. The model read +1 fF as 0 and 0.51 fF rms over +/- 10 fF at typical,
+       against 0.169 fF printed, and the bench only noted trims that left residuals of one sign.
+     - overstated margin
+     - ``resolution_ff`` is the worst of windows of +/- 10 fF in 0.125 fF steps around
+       mid-scale and the densities 1/4, 1/3, 2/3 and 3/4, and of the sweep, each printed. The
+       bench prints the dead zone's width and worst deviation, and fails when the trims do
+       not leave one residual of each sign.
+     - The resolution rows at every corner (the mid-scale window sets the figure, 0.52 to
+       0.70 fF in the model bench of 7ef6acc, so the stretch row of 0.5 fF is missed);
+       tests/test_model.py; the datasheet's dead zone.
+   * - 29
+     - .ci/run installed with pip into whatever python3 came first on PATH, which pip refuses
+       where that is the system's own.
+     - CI fails on a fresh machine
+     - .ci/run installs python3-venv from apt and NumPy and pytest into build/venv, and puts
+       its bin folder first on PATH, so every bench's python3 is that environment's.
+     - The clean-clone ``.ci/run`` with the system's python3 first on PATH (design notes,
+       section CPU time of the last landed run).
+   * - 30
+     - The records drifted: a pending reason quoted 0.05 mV of tail where the bench printed 0.21
+       to 0.56 mV; this table listed built rows as pending; the cases README misstated the
+       synthetic residual and a header count; two documents said that a person did what a
+       program did; machine paths and file-name citations stood in committed files; the
+       decoder dropped a part frame at the end of a stream without a word; one test asserted
+       only that a CPU time was positive.
+     - records that mislead
+     - Each record was restated with its run, or with how it was made. .ci/run, flow/run.sh,
+       the layout pictures and the tests take the PDK and the flow from ``PDK_ROOT`` and
+       ``FLOW_HOME`` and stop when they are not set. The decoder refuses a stream that ends in
+       a part frame. The CPU-time test was removed. The routed logic's 15 density items stand
+       in the pending list with their run.
+     - tests/test_decoder.py (part frames at four lengths and two decimations); the pending
+       list, which ``make test`` prints.
+   * - 32
+     - The logic runs in Icarus and draws no current, so active_power left it out.
+     - power understated
+     - The flow reports the logic's power at the converter's activity (the host's inputs
+       still, the comparator's bit changing once a cycle) at its two Liberty corners, and the
+       README and the datasheet give it beside active_power as a flow estimate.
+     - The flow bench's ``slow_power_uw`` and ``fast_power_uw`` (python3 -m
+       sabel.flow_report, tests/test_flow_report.py).
