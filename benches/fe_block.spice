@@ -8,9 +8,9 @@ ven en_src 0 {vdd}
 ren en_src en 200
 iref 0 ibias 1u
 
-* phases: clk rises at 0.5 us + n us, each line through 200 ohm
-vp1 p1_s 0 pulse(0 {vdd} 520n 1n 1n 477n 1u)
-vp1n p1n_s 0 pulse({vdd} 0 520n 1n 1n 477n 1u)
+* phases: clk rises at 0.5 us + n us, each line through 200 ohm; p1 opens 3 ns before p2 closes
+vp1 p1_s 0 pulse(0 {vdd} 520n 1n 1n 474n 1u)
+vp1n p1n_s 0 pulse({vdd} 0 520n 1n 1n 474n 1u)
 vp2 p2_s 0 pulse({vdd} 0 510n 1n 1n 487n 1u)
 vp2n p2n_s 0 pulse(0 {vdd} 510n 1n 1n 487n 1u)
 vp2d p2d_s 0 pulse({vdd} 0 513n 1n 1n 487n 1u)
