@@ -1043,3 +1043,69 @@ is always its schematic.
   value at the end of the phase (-1.7 pF at typical, the bench and the converter alike), where the
   vcom divider recovers slowly (ota_vcom_settling). The cure is in the OTA's output current, which
   the bias work on the OTA may change, so the row stays as written.
+
+## Crossings of the drawn blocks
+
+The crossing runs simulate the extractions of the drawn front end, OTA and comparator, because
+crossings/sabel_crossings.toml includes signoff/sabel.toml with its layout keys (each run
+folder's cells.spice carries the three cells as extracted by Magic, with the DAC and the phase
+generator as schematics). `signoff sim crossings/sabel_crossings.toml ota_gain ota_stability
+comp_block phase_block fe_block caldac_block` ran on ffd1599 at the three corners and the seven
+crossings (run folder build/crossings), and fe_block again on 01f826c, where its own phases got
+their non-overlap at the falling edge (build/crossings_fe, the same recovery figures). The
+crossing ff, 70 C, 1.08 V with bcs passives is `fast_hot_low`.
+
+| Corner | OTA gain, dB | Headroom, mV | main margin, deg (p1, p2) | booster margin, deg (p1, p2) | decision 1 mV, ns (cm 0.5, 0.4) | decision 1 uV, ns | tau, ps | non-overlap, ns | phase settle, ns | p1 recovery, ns | p1 settle to 0.1 mV, ns | DAC bit error, % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 77.8 | -22.707 | 73.8, 74.9 | 73.0, 74.2 | 1.871, 2.188 | 4.538 | 268 | 3.629 | 11.925 | 126.62 | 386.09 | 1.20 |
+| slow | 76.3 | -27.637 | 73.6, 74.8 | 71.9, 73.4 | 2.811, 4.95 | 9.057 | 618 | 4.938 | 16.377 | 126.79 | 327.32 | 1.03 |
+| fast | 77.0 | -20.455 | 72.6, 73.8 | 73.5, 74.7 | 1.403, 1.777 | 3.027 | 177 | 2.875 | 9.713 | 143.97 | 398.7 | 1.68 |
+| ss 70 C 1.08 V | 67.5 | -43.769 | 72.9, 74.0 | 72.4, 73.9 | 2.881, 3.723 | 7.249 | 433 | 5.884 | 19.17 | 110.97 | 405.67 | 1.05 |
+| ff 70 C 1.08 V, bcs | 66.9 | -50.529 | 71.9, 73.3 | 73.3, 74.7 | 1.989, 2.507 | 4.183 | 234 | 3.937 | 13.101 | 121.39 | 390.33 | 1.58 |
+| ff 0 C 1.32 V | 81.6 | -15.772 | 73.8, 74.8 | 73.3, 74.4 | 1.268, 1.407 | 3.024 | 185 | 2.485 | 8.338 | 130.33 | 355.27 | 1.53 |
+| ss 0 C 1.08 V, bcs | 76.0 | -27.59 | 72.3, 73.8 | 71.9, 73.6 | 2.983, 5.616 | 9.995 | 626 | 4.942 | 16.345 | 124.39 | 299.56 | 1.03 |
+| ff 70 C 1.32 V, wcs | 77.3 | -20.474 | 74.0, 74.9 | 73.5, 74.5 | 1.352, 1.674 | 2.733 | 150 | 2.861 | 9.72 | 160.51 | 423.68 | 1.78 |
+| tt, bcs | 77.7 | -22.693 | 73.1, 74.3 | 73.0, 74.3 | 1.914, 2.171 | 4.768 | 294 | 3.631 | 11.914 | 119.6 | 371.96 | 1.28 |
+| tt, wcs | 77.9 | -22.719 | 74.5, 75.4 | 73.0, 74.2 | 1.837, 2.247 | 4.306 | 245 | 3.619 | 11.928 | 133.33 | 398.94 | 1.19 |
+
+Every row of these benches holds at every crossing except two. `ota_headroom` is negative
+everywhere (section OTA above), with the least at the hot 1.08 V crossings, where the output
+cascode at the low end of the gain window sets it. `phase1_recovery` misses its 120 ns at eight
+of ten (section Front end above). The comparator's 1 mV decision at 0.4 of vdda takes 5.62 ns
+at ss, 0 C, 1.08 V with bcs passives, over the plan's 5 ns, which the decision_time row asks at
+the slow corner (4.95 ns there), while its budget to the first use of the bit is 495 ns. The
+OTA's gain over the wider window is 66.9 dB at worst, where the landed OTA read 61.5 dB over the
+same window. The DAC bench's bit errors (1.0 to 1.8 %) are the bench's own integration error
+(section Calibration DAC above).
+
+## CI on a fresh machine, the logic's power and the records
+
+- **CI's Python.** `.ci/run` installed NumPy and pytest with pip into the first python3 on
+  PATH. On a machine whose first python3 is the system's own, pip refuses that as an externally
+  managed environment (checked here with /usr/bin/python3 first on PATH). `.ci/run` now installs
+  python3-venv from apt, makes build/venv with the first python3, installs the two packages there
+  and puts build/venv/bin first on PATH, so every bench's python3 is that environment's. It also
+  stops when PDK_ROOT, FLOW_HOME or PYTHON_EXE is not set, where it used to fall back to this
+  machine's folders.
+- **Power of the logic.** The logic runs in Icarus and draws nothing in the converter runs. The
+  flow's final report now also reports power at the converter's activity, with the host's
+  inputs still and the comparator's bit changing once a cycle, on the extracted parasitics
+  (flow/sabel_ctrl/corner_reports.tcl, read by python3 -m sabel.flow_report). On the flow of
+  96e04f0 the logic draws 1.94 uW with the slow Liberty (1.08 V, 125 C) and 2.81 uW with the fast
+  one (1.32 V, -40 C), two thirds of it in the 28 flip-flops and a quarter in the clock tree.
+  These are estimates of the flow, not simulations.
+- **Part frames.** The host decoder dropped the bits after the last whole frame without a word.
+  It now refuses a stream that does not hold 2M + kM bits, and every caller already passes whole
+  frames.
+- **Side by side.** The tracking bias and the resized comparator change the whole-converter
+  runs, so the typical conversion from +0.25 pF was run on 0d66c6d and on 01f826c in one sitting,
+  with six crossing runs beside them at first (`signoff sim signoff/sabel.toml conversion
+  --corner typical --at cdiff=0.25p -j 1`, run folders build/sbs_conv):
+
+  | Tree | Transient CPU | Per simulated us | Time points per us | error_pct | settle_tail_mv | strobe_step_mv | Power, uW |
+  |---|---|---|---|---|---|---|---|
+  | 0d66c6d | 741.6 s | 5.53 s | 586.3 | 0.796 | 0.364 | 0.068 | 71.6 |
+  | 01f826c | 737.9 s | 5.51 s | 586.0 | 0.015 | 0.156 | 0.051 | 83.3 |
+
+  The CPU time did not change. The OTA's lower vcom divider takes 9.7 uA more, which is the rise
+  in power.
