@@ -308,6 +308,20 @@ are below, each with the run or test that covers its repair.
      - The rows ``ota_gain`` and ``ota_headroom`` (python3 -m sabel.ota_headroom, the least
        vds - vdss over the window, tests/test_ota_headroom.py); the crossing runs of finding
        31 and the table in the design notes, section OTA.
+   * - 27
+     - The comparator's pending row held it to 5 ns, but the bit is used by the falling-edge
+       register and the CQ latch nearly 500 ns after the strobe, while the 5.29 ns at 0.4 of
+       vdda at the slow corner stood in no row.
+     - a pending row that is not true
+     - The budget runs from the strobe to the falling clock edge, less the logic's input path and
+       setup: 495.4 ns at the slowest crossing. comp_block times decisions at 0.4 and 0.5 of
+       vdda from 1 mV down to 1 uV and prints the regeneration time constant (626 ps at worst).
+       The input pair at L=0.8u, the latch nmos at L=0.35u and a 20u tail bring the 1 mV decision
+       at 0.4 of vdda to 4.95 ns at the slow corner (three drawn attempts in the design notes).
+       The loop's smallest input in ten years at 1 MHz, about 3e-16 V, resolves in 23.6 ns.
+     - ``decision_time`` (5 ns, the worse of the two common modes) and ``decision_budget`` (the
+       1 uV decision within 495 ns) in signoff/sabel_comp.toml, on the extraction; the
+       crossing runs of finding 31.
    * - 28
      - The resolution sweep (201 inputs, 4.75 fF apart) under-sampled the dead zones of a
        first-order loop. The model read +1 fF as 0 and 0.51 fF rms over +/- 10 fF at typical,
@@ -343,6 +357,17 @@ are below, each with the run or test that covers its repair.
        in the pending list with their run.
      - tests/test_decoder.py (part frames at four lengths and two decimations); the pending
        list, which ``make test`` prints.
+   * - 31
+     - The crossing configuration included the converter's, which then simulated schematics,
+       so ``make crossings`` no longer reproduced its record and the drawings never went
+       through the crossings.
+     - corners of the drawn blocks unproven
+     - The converter's configuration has the layout keys of the three drawn blocks, so the
+       crossings simulate their extractions. The six block benches ran on ffd1599 at the three
+       corners and the seven crossings, ff, 70 C, 1.08 V with bcs passives among them.
+     - The crossing table in the design notes (section Crossings of the drawn blocks), which
+       names its commits; the misses there are ``ota_headroom`` and ``phase1_recovery``, both
+       in the pending list.
    * - 32
      - The logic runs in Icarus and draws no current, so active_power left it out.
      - power understated
@@ -351,3 +376,14 @@ are below, each with the run or test that covers its repair.
        README and the datasheet give it beside active_power as a flow estimate.
      - The flow bench's ``slow_power_uw`` and ``fast_power_uw`` (python3 -m
        sabel.flow_report, tests/test_flow_report.py).
+   * - 33
+     - During calibration the OTA is open-loop in the gap after p2, its output reaches a rail
+       each cycle and recovers in phase 1, and no bench measured the recovery.
+     - settling time
+     - fe_block reproduces the first search steps from +1.5 and -1.7 pF with the phases in the
+       generator's order and its shortest phase 1 (486 ns), and prints the time to come within
+       10 mV in phase 1, its margin and the time to 0.1 mV. The recovery takes 111 to 161 ns, over
+       the row's 120 ns at eight of ten corners, while the output settles to 0.1 mV within 300 to
+       424 ns.
+     - The ``phase1_recovery`` row (in the pending list) at every corner; tests/test_recovery.py;
+       the crossing runs.
