@@ -206,10 +206,15 @@ the noise of each phase and the comparator's decision noise from `.noise` in
 benches/model_noise.spice. ngspice has no periodic noise analysis, so the noise parameters are
 estimates, and the model's output says so. The fit stops when a deck fails or a parameter leaves
 its physical range. The model bench (`python3 -m sabel.model_bench`) calibrates the model from
-two offsets that leave a residual of each sign, sweeps 201 inputs across +/- min(0.5 pF,
-0.95*CQ), reads each with the host's sinc2 over 256 cycles and prints the rms deviation from the
-best-fit line (`resolution_ff`), its noise part, the same over the full +/- 0.5 pF and the
-leakage per cycle. The conversion bench runs the same fit and the model at its own input and
+two offsets that leave a residual of each sign, and stops with no figure when the trims do not.
+For each residual it sweeps 201 inputs across +/- min(0.5 pF, 0.95*CQ) and reads five windows of
++/- 10 fF in 0.125 fF steps, around mid-scale and around the inputs of the ones densities 1/4,
+1/3, 2/3 and 3/4, where a first-order loop locks into dead zones. Each input is read with the
+host's sinc2 over 256 cycles. Each window's figure is the rms deviation of its readings from the
+best-fit line of the sweep, and `resolution_ff` is the worst of the windows and the sweep. The
+bench also prints the dead zone around mid-scale (the span of inputs that read exactly
+mid-scale, and the largest deviation there), the noise part, the deviation over the full
++/- 0.5 pF and the leakage per cycle. The conversion bench runs the same fit and the model at its own input and
 seed, and prints `agreement_pct`, the difference of the two ones densities over the judged 128
 cycles.
 
