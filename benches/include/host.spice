@@ -9,6 +9,12 @@
 * conversion from +0.25 pF stopped with "timestep too small" at the rising clock edge at 14.5 us
 .options vntol=1e-5
 
+* 10 TOhm from every node to ground, 0.1 pA a volt, about 0.05 fC a cycle on the summing node.
+* With en low the OTA's bias, fold and mirror nodes hang between off devices, and at ss, 0 C their
+* leakage is so small that gmin stepping finds no operating point for the drawn OTA and comparator
+* (either one of 01f826c with the other as landed before is enough); 100 TOhm does not help.
+.options rshunt=1e13
+
 * Supplies; vref feeds the reference current so that its power is counted
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

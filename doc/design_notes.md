@@ -1109,3 +1109,17 @@ same window. The DAC bench's bit errors (1.0 to 1.8 %) are the bench's own integ
 
   The CPU time did not change. The OTA's lower vcom divider takes 9.7 uA more, which is the rise
   in power.
+
+- **No operating point at the slow corner.** The clean-clone `.ci/run` of dd50536 failed: the
+  four slow converter runs (both conversions and both calibrations) found no operating point.
+  The decks start with en low, where the OTA's bias, fold and mirror nodes (cpr, ref, bpm, cpm,
+  tail, f1, f2, x, p1, p2, bt) hang between devices that are all off, and at ss, 0 C their
+  leakage is a few fA. noopiter sends ngspice straight to gmin stepping, which failed, and so did
+  source stepping. The drawn OTA of 8722110 or the comparator of 99e4418, either one with the
+  other block as it landed in 0d66c6d, was enough to make it fail, and the two landed blocks
+  together converge (one ngspice run of the slow conversion deck each, cut to 20 ns). More gmin
+  steps, source steps, iteration limits, reltol 1e-4 and dropping noopiter or KLU all failed as
+  well. `.options rshunt=1e13` (10 TOhm from every node to ground) converges, and 1e14 to 1e16 do
+  not. It draws 0.1 pA a volt, about 0.05 fC a cycle from the summing node, some 0.04 fF of
+  input. The cure in the circuit is to tie those nodes to a rail while en is low, which needs the
+  OTA redrawn once more; it stays open in the pending list (`ota_powerdown_nodes`).
