@@ -32,38 +32,43 @@ comparator (capacitance only), with the phase generator and the calibration DAC 
 and estimated wire loads on the nets between the blocks, and the model rows run the loop model
 fitted to those same netlists at each corner. The converter decks run at reltol 1e-3 with a
 10 ns maximum step (design notes, section Extracted core in the converter rows). The figures
-below come from the `.ci/run` of commit 2a282e6 on a clean clone with an empty HOME (33.1 min on
-8 cores, 214 min of CPU; the run folders of `signoff run signoff/sabel.toml` and of the three
-analog configurations). sabel ended SIGNOFF OPEN, with range_low_capacitance_corner its only
-failing row, which the pending list holds. In "From", "extracted core" means the three drawn
+below come from the `.ci/run` of commit 6e76a3c on a clean clone with an empty HOME and the
+system's python3 first on PATH (32.0 min on 8 cores, 197.5 min of CPU; the run folders of
+`signoff run signoff/sabel.toml` and of the three analog configurations). sabel ended SIGNOFF
+OPEN, with range_low_capacitance_corner, ota_headroom and phase1_recovery its failing rows, which
+the pending list holds. In "From", "extracted core" means the three drawn
 blocks extracted with the phase generator and DAC as schematics.
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
-| function_typical and conversion: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.80, 0.18 | 0.13, 0.25 | 0.37, 0.18 | extracted core |
+| function_typical and conversion: density error, % of full scale (+0.25, -0.40 pF) | at most 1.5 | 0.015, 0.96 | 0.13, 0.25 | 0.37, 0.18 | extracted core |
 | wake_up, us (+0.25, -0.40 pF) | at most 3 | 1.50, 0.50 | 1.50, 0.50 | 1.50, 0.50 | extracted core |
-| active_power, uW (+0.25, -0.40 pF; the row is at typical) | at most 150 | 71.6, 71.6 | 61.3, 61.3 | 82.9, 82.8 | extracted core |
-| calibration and calibration_corners: residual after the check step, fF (+1.5, -1.7 pF) | at most 40 | 1.42, 12.8 | 7.48, 14.6 | 6.44, 8.42 | extracted core |
-| calibration_mismatch: the same over four mismatch samples at typical, fF | at most 40 | 1.78 to 15.0 | | | extracted core |
-| ota_gain, dB | at least 60 | 72.8 | 71.1 | 73.3 | extracted |
-| ota_stability: main loop margin, deg (phase 1, phase 2) | at least 60 | 77.1, 78.0 | 76.9, 77.8 | 76.1, 77.0 | extracted OTA and front end |
-| booster_stability: gain-boost loop margin, deg (phase 1, phase 2) | at least 60 | 78.7, 79.9 | 77.5, 79.0 | 79.2, 80.3 | extracted OTA and front end |
-| powerdown_current, nA (fast, 70 C) | at most 500 | | | 147 | extracted core |
-| resolution, fF rms (sinc2 over 256 cycles, swept input) | at most 1.0 (stretch 0.5) | 0.173 | 0.209 | 0.152 | model |
-| loop_leakage, % a cycle | at most 0.5 | 0.040 | 0.046 | 0.039 | model |
-| range_trimmed_full_scale and range_low_capacitance_corner: resolution over +/- 0.5 pF, fF | at most 1.0 | 0.88 | 0.21 | 8.74 (unmet, pending) | model |
-| model_agreement: model against transistors over 128 cycles, % of full scale (+0.25, -0.40 pF) | at most 1.0 | 0.78, 0 | 0.78, 0.78 | 0.78, 0.78 | model and extracted core |
+| active_power, uW (+0.25, -0.40 pF; the row is at typical) | at most 150 | 83.3, 83.3 | | | extracted core |
+| the calibration logic beside it, uW (flow estimate, at the converter's activity; slow and fast Liberty corners) | | | 1.94 | 2.81 | routed logic |
+| calibration and calibration_corners: residual after the check step, fF (+1.5, -1.7 pF) | at most 40 | 1.01, 13.2 | 7.91, 14.1 | 6.08, 8.78 | extracted core |
+| calibration_mismatch: the same over four mismatch samples at typical, fF | at most 40 | 1.38 to 14.6 | | | extracted core |
+| ota_gain, dB (window 1.2 times the full-scale swing) | at least 60 | 77.8 | 76.3 | 77.0 | extracted |
+| ota_headroom: least vds - vdss over that window, mV | at least 50 | -22.7 | -27.6 | -20.5 (unmet, pending) | extracted |
+| ota_stability: main loop margin, deg (phase 1, phase 2) | at least 60 | 73.8, 74.9 | 73.6, 74.8 | 72.6, 73.8 | extracted OTA and front end |
+| booster_stability: gain-boost loop margin, deg (phase 1, phase 2) | at least 60 | 73.0, 74.2 | 71.9, 73.4 | 73.5, 74.7 | extracted OTA and front end |
+| powerdown_current, nA (fast, 70 C) | at most 500 | | | 165 | extracted core |
+| resolution, fF rms (sinc2 over 256 cycles, worst of the sweep and five windows on the dead zones) | at most 1.0 (stretch 0.5) | 0.584 | 0.630 | 0.466 | model |
+| dead zone around mid-scale: width and largest deviation, fF | | 2.88, 3.30 | 3.25, 3.29 | 2.38, 2.35 | model |
+| loop_leakage, % a cycle | at most 0.5 | 0.018 | 0.021 | 0.019 | model |
+| range_trimmed_full_scale and range_low_capacitance_corner: resolution over +/- 0.5 pF, fF | at most 1.0 | 0.85 | 0.21 | 8.75 (unmet, pending) | model |
+| model_agreement: model against transistors over 128 cycles, % of full scale (+0.25, -0.40 pF) | at most 1.0 | 0.78, 0.78 | 0.78, 0.78 | 0.78, 0.78 | model and extracted core |
+| phase1_recovery: back within 10 mV in phase 1 after a limit in calibration, ns | at most 120 | 127 | 127 | 144 (unmet, pending) | extracted front end and OTA |
 | phase_nonoverlap, phase_switch_before_plate, phase_samp_before_strobe: ns | at least 2, 1, 0.5 | 3.63, 3.53, 1.61 | 4.94, 4.81, 2.18 | 2.88, 2.85, 1.26 | schematic |
 | phase_settle, ns; phase_first_after_en and phase_en_low_static, errors | at most 20; 0 and 0 | 11.9; 0, 0 | 16.4; 0, 0 | 9.7; 0, 0 | schematic |
 | logic_bench: failed checks of 9975; logic_reset: unknown outputs | 0; 0 | 0; 0 | | | logic in Icarus |
 | flow_violations; setup and hold slack, ns (slow; fast) | 0; at least 0 | 0; 98.5 and 0.397; 99.3 and 0.133 | | | routed logic |
 
-One converter run of that CI stopped: the third mismatch sample of the typical calibration from
-+1.5 pF stopped at 51.0126 us and ran through on its rerun with a 2 ns maximum step
-(`reruns = 1`; design notes, section Simulator stops on the extraction). Every other run ran
-through at the 10 ns step.
+No converter run of that CI stopped or was rerun. The run of 2a282e6 had one stop, in the third
+mismatch sample of the typical calibration from +1.5 pF, which its rerun with a 2 ns maximum step
+ran through (design notes, section Simulator stops on the extraction); its cause was not found,
+so the fallback stays.
 
-The model's agreement is a count of 128 bits, so it moves in steps of 0.78 %. In five of the six
+The model's agreement is a count of 128 bits, so it moves in steps of 0.78 %. In all six
 conversions the model counted one more one than the transistors. The first bit of the window
 comes from the first cycle that integrates after the wake-up reset, and that cycle's CQ follows
 the comparator's decision in reset, which the model draws from its noise estimate while the
@@ -71,8 +76,8 @@ transistors, silent in transient, decide on their offsets alone. The OTA's own o
 typical), which the comparator sees beside its own, is not in the model.
 
 The three planted faults of signoff/sabel.toml were caught (the vcom header's polarity by
-powerdown_current, the booster's input on the wrong fold node by loop_leakage (ota_gain since
-the bias that tracks, see the design notes), each drawn in the
+powerdown_current, the booster's input on the wrong fold node by ota_gain (45 to 47 dB over the
+window; its loop leakage of 0.33 to 0.37 % is inside loop_leakage's 0.5 %), each drawn in the
 schematic and the layout alike, and the trial bit kept on the wrong comparator polarity by
 logic_bench). The drawn blocks' own rows, from `signoff run signoff/sabel_ota.toml`,
 `sabel_fe.toml` and `sabel_comp.toml` in the same run (SIGNOFF PASS on each, DRC clean, LVS
@@ -80,10 +85,11 @@ matched, and the planted layout fault of the front end caught):
 
 | Row (configuration) | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
-| ota_gain (sabel_ota), dB | at least 60 | 72.8 | 71.1 | 73.3 | extracted |
-| cq_step (sabel_fe, with the drawn OTA), mV per V | 95.0 to 104.5 | 100.01 | 99.66 | 100.23 | extracted |
+| ota_gain (sabel_ota), dB | at least 60 | 77.8 | 76.3 | 77.0 | extracted |
+| cq_step (sabel_fe, with the drawn OTA), mV per V | 95.0 to 104.5 | 99.99 | 99.65 | 100.21 | extracted |
 | cq_step_typical, cq_step_slow, cq_step_fast: the same within 0.3 % of the schematic's 99.88, 99.55 and 100.09 | 99.58 to 100.18, 99.25 to 99.85, 99.79 to 100.39 | 100.01 | 99.66 | 100.23 | extracted |
-| decision_time (sabel_comp), ns | at most 5 | 1.90 | 2.77 | 1.40 | extracted |
+| decision_time (sabel_comp): 1 mV, worse of 0.4 and 0.5 of vdda, ns | at most 5 | 2.19 | 4.95 | 1.78 | extracted |
+| decision_budget (sabel_comp): 1 uV, the same, ns | at most 495 | 4.54 | 9.06 | 3.03 | extracted |
 
 The pictures doc/layout_sabel_fe.png, doc/layout_sabel_ota.png and doc/layout_sabel_comp.png are
 written by `make layout_png` (python/sabel/layout_png.py) from the built layouts.
@@ -92,14 +98,14 @@ The schematic pictures doc/schematic_CELL.png are written by `make schematic_png
 it with ImageMagick.
 
 The conversion bench also prints, over the 128 judged cycles, CQ's plate movement between the
-strobe and p2 opening (`cq_move_mv`, 0.28 to 0.77 mV of coupling onto a plate that its driver
+strobe and p2 opening (`cq_move_mv`, 0.28 to 0.75 mV of coupling onto a plate that its driver
 holds at a rail), the integrator's step from 1 ns before the strobe to 1 ns before p2 opens
-(`strobe_step_mv`, 0.034 to 0.12 mV, the kickback and what is left of the sampling switch's own
+(`strobe_step_mv`, 0.034 to 0.10 mV, the kickback and what is left of the sampling switch's own
 injection 1.6 ns earlier) and the largest movement of the integrator output in the 100 ns before
-the sampling switch opens (`settle_tail_mv`, 0.20 to 0.56 mV), all from the same run. The last
-one is the settling tail of phase 2. The vcom divider of a third of the resistance is now in the
-OTA, and the typical run from +0.25 pF reads 0.148 mV (0.309 mV with the old divider); what is
-left comes from the cycles with dout low, not from vcom (`ota_vcom_settling` in signoff/pending).
+the sampling switch opens (`settle_tail_mv`, 0.041 to 0.209 mV), all from the same run. The
+last one is the settling tail of phase 2. With the vcom divider at a third of its resistance it
+fell from 0.21 to 0.56 mV (the `.ci/run` of 82792a1) to these figures; what is left at +0.25 pF
+comes from the cycles with dout low, not from vcom (`ota_vcom_settling` in the pending list).
 
 ## Flow of the calibration logic
 

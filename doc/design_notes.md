@@ -1121,5 +1121,30 @@ same window. The DAC bench's bit errors (1.0 to 1.8 %) are the bench's own integ
   steps, source steps, iteration limits, reltol 1e-4 and dropping noopiter or KLU all failed as
   well. `.options rshunt=1e13` (10 TOhm from every node to ground) converges, and 1e14 to 1e16 do
   not. It draws 0.1 pA a volt, about 0.05 fC a cycle from the summing node, some 0.04 fF of
-  input. The cure in the circuit is to tie those nodes to a rail while en is low, which needs the
-  OTA redrawn once more; it stays open in the pending list (`ota_powerdown_nodes`).
+  input. Side by side with the typical conversion from +0.25 pF of 01f826c above (build/sbs_conv
+  against build/rs_typ of 6e76a3c), all 131 bits after 3 us are the same, the integrator output
+  5 ns before each rising edge is within 0.023 mV, settle_tail_mv reads 0.1563 against 0.1564 mV
+  and the time points 586.0 a us in both. The slow conversions and calibrations of 6e76a3c then
+  ran through (0.134 and 0.254 %, residuals 7.91 and 14.14 fF). The cure in the circuit is to tie
+  those nodes to a rail while en is low, which needs the OTA redrawn once more; it stays open in
+  the pending list (`ota_powerdown_nodes`).
+
+## CPU time of the clean-clone run of 6e76a3c
+
+The clean-clone `.ci/run` of dd50536 failed, because the slow converter runs found no operating
+point (section CI on a fresh machine, above). That of 6e76a3c, with an empty HOME, a copy of
+shared beside it and the system's python3 (/usr/bin/python3, externally managed) first on PATH,
+passed (rc 0) in 32.0 min on this 8-core machine with 197.5 min of CPU (user and system time from
+`/usr/bin/time`), against 33.1 min and 214 min for 2a282e6. pytest passed 233 tests, sabel ended
+SIGNOFF OPEN with ota_headroom, phase1_recovery and range_low_capacitance_corner failing (all
+three in the pending list), the three planted faults were caught, and sabel_fe, sabel_ota and
+sabel_comp ended SIGNOFF PASS. No converter run stopped or was rerun.
+
+| Bench | Simulated | Runs | Transient CPU of one run | Per simulated us |
+|---|---|---|---|---|
+| conversion | 134 us | 6 | 778 to 857 s | 5.8 to 6.4 s |
+| calibration | 70 us | 14 | 342 to 434 s | 4.9 to 6.2 s |
+| power_down (fast) | 36 us | 1 | 89 s | 2.5 s |
+
+The aims of 30 min on 8 cores and 150 min of CPU are still not met, and `converter_speed` stays
+in the pending list.
