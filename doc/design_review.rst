@@ -331,8 +331,9 @@ are below, each with the run or test that covers its repair.
        mid-scale and the densities 1/4, 1/3, 2/3 and 3/4, and of the sweep, each printed. The
        bench prints the dead zone's width and worst deviation, and fails when the trims do
        not leave one residual of each sign.
-     - The resolution rows at every corner (the mid-scale window sets the figure, 0.52 to
-       0.70 fF in the model bench of 7ef6acc, so the stretch row of 0.5 fF is missed);
+     - The resolution rows at every corner (the mid-scale window sets the figure, 0.584, 0.630
+       and 0.466 fF at typical, slow and fast in the ``.ci/run`` of 6e76a3c, so the stretch row
+       of 0.5 fF is missed at typical and slow);
        tests/test_model.py; the datasheet's dead zone.
    * - 29
      - .ci/run installed with pip into whatever python3 came first on PATH, which pip refuses
@@ -340,8 +341,8 @@ are below, each with the run or test that covers its repair.
      - CI fails on a fresh machine
      - .ci/run installs python3-venv from apt and NumPy and pytest into build/venv, and puts
        its bin folder first on PATH, so every bench's python3 is that environment's.
-     - The clean-clone ``.ci/run`` with the system's python3 first on PATH (design notes,
-       section CPU time of the last landed run).
+     - The clean-clone ``.ci/run`` of 6e76a3c with the system's python3 first on PATH, rc 0
+       (design notes, section CPU time of the clean-clone run of 6e76a3c).
    * - 30
      - The records drifted: a pending reason quoted 0.05 mV of tail where the bench printed 0.21
        to 0.56 mV; this table listed built rows as pending; the cases README misstated the
