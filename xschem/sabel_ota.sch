@@ -26,7 +26,7 @@ T {copy of MREF} 2280 580 0 0 0.15 0.15 {}
 T {copy of MREFC} 2320 440 0 0 0.15 0.15 {}
 T {two units: the density of MPC1/MPC2} 2320 200 0 0 0.15 0.15 {}
 T {self-cascode replica under MPCD, in place of a resistor:
-MPM1/MPM2 get vdss + 47 to 55 mV at every corner} 2320 80 0 0 0.15 0.15 {}
+MPM1/MPM2 get vdss + 45 to 55 mV at every corner} 2320 80 0 0 0.15 0.15 {}
 T {34 units, 34 uA} 3780 80 0 0 0.15 0.15 {}
 T {weak inversion, 0.3 mS at 17 uA;
 30 um2 for offset and flicker noise;
